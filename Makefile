@@ -1,0 +1,45 @@
+# hyaprim: every build, test and sign-off step. Paths are relative: signoff plants faults
+# in a copy of the project and runs the build there.
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+TCLSH    ?= tclsh
+SIGNOFF  ?= signoff
+
+LIB      := $(wildcard hyaprim/*.tcl)
+STAMP    := build/cells.stamp
+
+.PHONY: all build test unit signoff clean help
+
+all: build
+
+help:
+	@echo "make build    draw every cell of cells/prims.tcl: build/mag/CELL.mag, build/spice/CELL.spice"
+	@echo "make unit     the Tcl tests (tclsh and Magic), closing with 'N passed, N failed'"
+	@echo "make signoff  signoff run signoff/prims.toml, its time, and signoff/pending"
+	@echo "make test     build, unit, signoff"
+	@echo "make clean    remove build/"
+
+build: $(STAMP)
+
+$(STAMP): $(LIB) cells/prims.tcl scripts/build_cells.tcl
+	@mkdir -p build
+	$(MAGIC) scripts/build_cells.tcl </dev/null > build/build_cells.log 2>&1 || { cat build/build_cells.log; exit 1; }
+	@grep '^built ' build/build_cells.log
+	@touch $@
+
+unit: build
+	$(MAGIC) tests/all.tcl </dev/null
+
+signoff: build
+	@start=$$(date +%s); \
+	$(SIGNOFF) run signoff/prims.toml; rc=$$?; \
+	echo "signoff run signoff/prims.toml: $$(( $$(date +%s) - start )) s elapsed, exit $$rc"; \
+	echo "--- signoff/pending ---"; cat signoff/pending; \
+	exit $$rc
+
+test: build unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,153 @@
+# geometry: what a built cell holds, read from Magic's own extraction (.ext), not from the
+# drawing code's bookkeeping. Used by the tests of every device primitive:
+#   - each branch's finger count, finger width and length against its netlist;
+#   - each branch's centroid against the reference branch's (common centroid).
+# Pure Tcl: runs in tclsh or Magic. Any line it cannot read is an error, never a skip.
+
+namespace eval geometry {}
+
+# Devices of an .ext file. Returns a list of dicts:
+#   model x y w l gate sub terms   (x, y, w, l in um; terms: the other terminals' nets)
+proc geometry::read_ext {path} {
+    if {![file readable $path]} {
+        error "geometry: cannot read $path"
+    }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    set unit ""
+    set devs {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {[string match "scale *" $line]} {
+            if {[catch {lassign $line - r c lscale}] || ![string is double -strict $lscale] || $lscale <= 0} {
+                error "geometry: $path line $n: scale line unparsed: $line"
+            }
+            # lscale is in units of 1e-8 m per internal unit (500000 -> 0.005 um).
+            set unit [expr {$lscale * 1e-8}]
+            continue
+        }
+        if {![string match "device *" $line]} continue
+        if {$unit eq ""} {
+            error "geometry: $path line $n: device before any scale line"
+        }
+        if {[catch {llength $line} len] || $len < 12} {
+            error "geometry: $path line $n: device line unparsed: $line"
+        }
+        lassign $line - kind model x1 y1 x2 y2
+        if {$kind ne "msubckt" && $kind ne "mosfet" && $kind ne "subckt"} {
+            error "geometry: $path line $n: device kind '$kind' unparsed"
+        }
+        foreach v [list $x1 $y1 $x2 $y2] {
+            if {![string is integer -strict $v]} {
+                error "geometry: $path line $n: device position '$v' unparsed"
+            }
+        }
+        set rest [lrange $line 7 end]
+        set params {}
+        while {[llength $rest] && [regexp {^([a-z]+)=(.*)$} [lindex $rest 0] -> k v]} {
+            dict set params $k $v
+            set rest [lrange $rest 1 end]
+        }
+        foreach k {l w} {
+            if {![dict exists $params $k] || ![string is double -strict [dict get $params $k]]} {
+                error "geometry: $path line $n: device has no numeric $k"
+            }
+        }
+        # Substrate node, then one triple (node length attributes) a terminal: gate first.
+        if {([llength $rest] - 1) % 3 != 0 || [llength $rest] < 7} {
+            error "geometry: $path line $n: terminals unparsed: $rest"
+        }
+        set sub [lindex $rest 0]
+        set nodes {}
+        foreach {node len attr} [lrange $rest 1 end] {
+            if {![string is integer -strict $len]} {
+                error "geometry: $path line $n: terminal length '$len' unparsed"
+            }
+            lappend nodes $node
+        }
+        lappend devs [dict create model $model \
+            x [expr {$x1 * $unit}] y [expr {$y1 * $unit}] \
+            w [expr {[dict get $params w] * $unit}] l [expr {[dict get $params l] * $unit}] \
+            gate [lindex $nodes 0] sub $sub terms [lrange $nodes 1 end]]
+    }
+    if {$unit eq ""} {
+        error "geometry: $path has no scale line"
+    }
+    if {![llength $devs]} {
+        error "geometry: $path holds no device"
+    }
+    return $devs
+}
+
+# Group devices by branch: the terminal that is not SOURCE names the branch. A device with
+# every terminal on SOURCE is a dummy. Returns a dict net -> {count w l xs ys gates}, with
+# the key "dummy" for dummies; a device that touches SOURCE on no terminal is an error.
+proc geometry::branches {devs source} {
+    set out {}
+    foreach d $devs {
+        set terms [dict get $d terms]
+        set others {}
+        foreach t $terms { if {$t ne $source} { lappend others $t } }
+        if {[llength $others] == 0 && [dict get $d gate] eq $source} {
+            set net dummy
+        } elseif {[llength $others] == 1 && [llength $terms] == 2} {
+            set net [lindex $others 0]
+        } else {
+            error [format "geometry: device at (%.3f, %.3f) um has terminals {%s}, not one on %s" \
+                [dict get $d x] [dict get $d y] $terms $source]
+        }
+        if {![dict exists $out $net]} {
+            dict set out $net [dict create count 0 w {} l {} xs {} ys {} gates {}]
+        }
+        dict with out $net {
+            incr count
+            lappend w [dict get $d w]
+            lappend l [dict get $d l]
+            lappend xs [dict get $d x]
+            lappend ys [dict get $d y]
+            lappend gates [dict get $d gate]
+        }
+    }
+    return $out
+}
+
+proc geometry::mean {xs} {
+    if {![llength $xs]} { error "geometry: mean of nothing" }
+    return [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+}
+
+# Centroid offset of every branch of BR (from branches) but "dummy" against branch REF.
+# Returns {net offset} of the worst branch; an error when REF is missing or there is no
+# other branch. TOL (um) is applied by the caller.
+proc geometry::worst_centroid {br ref} {
+    if {![dict exists $br $ref]} {
+        error "geometry: reference branch $ref has no device"
+    }
+    set cx [mean [dict get $br $ref xs]]
+    set cy [mean [dict get $br $ref ys]]
+    set worst ""
+    set wo -1.0
+    dict for {net b} $br {
+        if {$net eq $ref || $net eq "dummy"} continue
+        set dx [expr {[mean [dict get $b xs]] - $cx}]
+        set dy [expr {[mean [dict get $b ys]] - $cy}]
+        set o [expr {hypot($dx, $dy)}]
+        if {$o > $wo} { set wo $o; set worst $net }
+    }
+    if {$worst eq ""} {
+        error "geometry: no branch besides $ref"
+    }
+    return [list $worst $wo]
+}
+
+# The centroid rule: the worst branch within TOL um of REF's centroid. Returns {net offset}
+# (offset to 0.001 um), or an error naming the branch and its offset.
+proc geometry::centroid_ok {br ref tol} {
+    lassign [worst_centroid $br $ref] net off
+    if {$off > $tol + 1e-9} {
+        error [format "geometry: centroid of %s is %.3f um from %s's (limit %.3f um)" $net $off $ref $tol]
+    }
+    return [list $net [format %.3f $off]]
+}

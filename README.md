@@ -1,0 +1,55 @@
+# hyaprim
+
+A Magic Tcl library of SKY130 3.3 V layout primitives, drawn from paint (no kit cell or
+kit-generated device is placed), and the analog cells built only from them: first a
+two-stage Miller OTA, then an integrate-and-fire neuron.
+
+Built so far: the library core (`hyaprim/`: rules, painting helpers, netlist writer,
+parameter checks), the shared finger row (`fetrow`) and the interdigitated current mirror
+(`mirror`), signed off at four sizes (`cells/prims.tcl`). Everything not built or not met
+yet stands in `signoff/pending`, which `make test` prints whole.
+
+## Commands
+
+1. `make` builds every layout and netlist from source: `build/mag/CELL.mag`,
+   `build/spice/CELL.spice` for each cell in `cells/prims.tcl`.
+2. `make test` runs every test and every sign-off: the Tcl tests (tcltest, in Magic's
+   interpreter, closing with `N passed, N failed`), then `signoff run signoff/prims.toml`
+   whole, its elapsed time, and `signoff/pending`.
+
+`make help` lists the other targets. CI runs `bash .ci/run`, which checks the tools below
+and runs `make test`.
+
+## Tools it needs
+
+| tool | for |
+|---|---|
+| `signoff` | the project's sign-off: DRC (KLayout and Magic), LVS (Magic, netgen), extraction, the benches over 18 corners and mismatch. Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`, `FAIL` or `ERROR` is not. |
+| Magic 8.3 | drawing (`magic -dnull -noconsole` with the kit's `sky130A.magicrc`), the tests' extraction |
+| ngspice 45 | benches; the bench test's hand-calculation runs |
+| netgen, KLayout | run by `signoff` |
+| sky130A under `$PDK_ROOT` (default `/opt/pdk`) | models, Magic technology, DRC decks |
+| GNU make, bash | the steps |
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `hyaprim/` | the Tcl package: `rules.tcl` (every drawn value with its rule name), `check.tcl`, `draw.tcl`, `netlist.tcl`, `fetrow.tcl`, `mirror.tcl`, `build.tcl` (`hyaprim::build`) |
+| `cells/prims.tcl` | the cells that are signed off, with their parameters |
+| `benches/` | ngspice decks that signoff runs |
+| `checks/geometry.tcl` | reads Magic's extraction of a built cell: fingers, widths, centroids |
+| `signoff/` | `prims.toml`, the locked `*.limits.toml`, `pending` |
+| `tests/` | tcltest files; `tests/cases` inputs written here; `tests/misses.txt` listed misses |
+| `docs/` | the review table, design notes |
+
+## Using a primitive
+
+In Magic, from the project root:
+
+    lappend auto_path [file normalize hyaprim]
+    package require hyaprim
+    hyaprim::build mirror my_mirror {type p w 2 l 1 ratios {1 4}}
+
+`hyaprim::mirror::defaults` lists every parameter; `check` refuses a missing, garbled or
+out-of-range value with an error that names it, and nothing is drawn.
