@@ -3,6 +3,7 @@
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SHELL    := /bin/bash
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH    ?= tclsh
 SIGNOFF  ?= signoff
@@ -10,13 +11,14 @@ SIGNOFF  ?= signoff
 LIB      := $(wildcard hyaprim/*.tcl)
 STAMP    := build/cells.stamp
 
-.PHONY: all build test unit signoff clean help
+.PHONY: all build test unit check-guardrings signoff clean help
 
 all: build
 
 help:
 	@echo "make build    draw every cell of cells/prims.tcl: build/mag/CELL.mag, build/spice/CELL.spice"
-	@echo "make unit     the Tcl tests (tclsh and Magic), closing with 'N passed, N failed'"
+	@echo "make unit     the Tcl tests (in Magic's interpreter), closing with 'N passed, N failed'"
+	@echo "make check-guardrings  the guard-ring geometry check on every built cell"
 	@echo "make signoff  signoff run signoff/prims.toml, its time, and signoff/pending"
 	@echo "make test     build, unit, signoff"
 	@echo "make clean    remove build/"
@@ -32,6 +34,10 @@ $(STAMP): $(LIB) cells/prims.tcl scripts/build_cells.tcl
 unit: build
 	$(MAGIC) tests/all.tcl </dev/null
 
+check-guardrings: build
+	GUARDRING_CELLS="$$(ls build/mag/*.mag)" $(MAGIC) checks/guardring.tcl </dev/null 2>&1 | grep '^guardring '; \
+	exit $${PIPESTATUS[0]}
+
 signoff: build
 	@start=$$(date +%s); \
 	$(SIGNOFF) run signoff/prims.toml; rc=$$?; \
@@ -39,7 +45,7 @@ signoff: build
 	echo "--- signoff/pending ---"; cat signoff/pending; \
 	exit $$rc
 
-test: build unit signoff
+test: build unit check-guardrings signoff
 
 clean:
 	rm -rf build

@@ -1,9 +1,13 @@
 # The primitive cells that are signed off (signoff/prims.toml lists the same names).
-# Each entry: cell name, primitive, parameters. iunit is the current of one unit that the
-# cell is drawn for; benches/prim_mirror.sp feeds each diode with iunit x its units.
+# Each entry: cell name, primitive, parameters. A mirror's iunit is the current of one unit
+# that it is drawn for (benches/prim_mirror.sp feeds each diode with iunit x its units); a
+# pair's itail is its tail current (benches/prim_diffpair.sp feeds the tail with it).
 set hyaprim_cells {
     hp_mirror_n11  mirror {type n w 1.25 l 2 ratios {1 1} mult 2 unit_fingers 2 rows 1 iunit 5e-6}
     hp_mirror_n14  mirror {type n w 2 l 1 ratios {1 4} mult 1 unit_fingers 2 rows 1 iunit 10e-6}
     hp_mirror_p14  mirror {type p w 2 l 1 ratios {1 4} mult 1 unit_fingers 2 rows 1 iunit 10e-6}
     hp_mirror_p126 mirror {type p w 2.5 l 2 ratios {1 2 6} mult 2 unit_fingers 2 rows 2 iunit 5e-6}
+    hp_pair_p40    diffpair {type p w 5 l 1 units 2 unit_fingers 2 itail 20e-6}
+    hp_pair_p16    diffpair {type p w 2 l 2 units 2 unit_fingers 2 itail 10e-6}
+    hp_pair_n10    diffpair {type n w 2.5 l 1 units 1 unit_fingers 2 itail 10e-6}
 }

@@ -14,6 +14,9 @@
 #   diffusion with a contact column on every region, metal1 stubs down
 #   metal2 source/drain tracks, one a net           bottom
 # PMOS rows sit in an n-well that holds the tap.
+# ring 1 draws a guard ring (ptap for NMOS, ntap for PMOS) around the row in place of the
+# strip, with port body on its metal1; ring none draws no body contact, for a primitive that
+# rings several rows itself.
 
 namespace eval hyaprim::fetrow {}
 
@@ -29,6 +32,7 @@ proc hyaprim::fetrow::defaults {} {
         dummy S \
         body B \
         flip 0 \
+        ring 0 \
         x0 0.0 \
         y0 0.0 \
     ]
@@ -78,6 +82,7 @@ proc hyaprim::fetrow::check {params} {
     hyaprim::check::number $P w [dict get $p w] [hyaprim::rule mvfet_w_min] 10.0
     hyaprim::check::number $P l [dict get $p l] [hyaprim::rule mvfet_l_min] 20.0
     hyaprim::check::choice $P flip [dict get $p flip] {0 1}
+    hyaprim::check::choice $P ring [dict get $p ring] {0 1 none}
     hyaprim::check::number $P x0 [dict get $p x0] -10000 10000
     hyaprim::check::number $P y0 [dict get $p y0] -10000 10000
     foreach k {source body} { hyaprim::check::net $P $k [dict get $p $k] }
@@ -260,8 +265,48 @@ proc hyaprim::fetrow::draw {params} {
     foreach t [dict values $gtracks] { lappend shapes $t }
     foreach t [dict values $sdtracks] { lappend shapes $t }
 
-    # Body tap strip above the gate tracks.
-    set top_track [expr {[lindex [dict values $gy] end] + $tw / 2.0}]
+    # Body contact: a tap strip above the gate tracks, or a guard ring around the row.
+    set tapm1 ""
+    if {$ring eq "0"} {
+        set tapm1 [tap_strip $p [lindex [dict values $gy] end] $xend]
+        lappend shapes [lindex $tapm1 1]
+        set tapm1 [lindex $tapm1 0]
+    }
+    # PMOS: an n-well over the row (and its tap strip); a ring adds its own around all.
+    if {$type eq "p"} {
+        set e [expr {max([$R nwell_over_mvpdiff], [$R nwell_over_mvntap])}]
+        set wboxes [list $dbox]
+        if {$ring eq "0"} { lappend wboxes [lindex $shapes end] }
+        set wb [hyaprim::draw::grown [hyaprim::draw::bbox $wboxes] $e]
+        lappend shapes [hyaprim::draw::rect nwell {*}$wb]
+    }
+    if {$ring eq "1"} {
+        set gr [hyaprim::guardring::draw [dict create kind [expr {$type eq "n" ? "ptap" : "ntap"}] \
+            box [hyaprim::draw::grown [hyaprim::draw::bbox $shapes] [$R ring_gap]] \
+            width [$R ring_w] net $body]]
+        set tapm1 [lindex [dict get $gr ports] 0 2]
+        lappend shapes [dict get $gr bbox]
+    }
+
+    set xs {}
+    foreach e [concat $gxs $sxs] { lappend xs [lindex $e 1] }
+    return [dict create bbox [hyaprim::draw::bbox $shapes] diff $dbox tap $tapm1 \
+        gtracks $gtracks sdtracks $sdtracks fingers $finfo regions $reg \
+        xstubs [list [expr {[::tcl::mathfunc::min {*}$xs] - $sw2}] [expr {[::tcl::mathfunc::max {*}$xs] + $sw2}]]]
+}
+
+# The body tap strip above the top gate track (centre TOP_YC, row-relative), full row length.
+# Returns {metal1-box tap-diffusion-box}.
+proc hyaprim::fetrow::tap_strip {p top_yc xend} {
+    dict with p {}
+    set R hyaprim::rule
+    set sgn [expr {$flip ? -1.0 : 1.0}]
+    set Y [list apply {{y0 sgn y} { expr {$y0 + $sgn * $y} }} $y0 $sgn]
+    set tap_t  [expr {$type eq "n" ? "mvpsd" : "mvnsd"}]
+    set tc_t   [expr {$type eq "n" ? "mvpsc" : "mvnsc"}]
+    set tw [$R track_w]
+    set licon [$R licon]
+    set top_track [expr {$top_yc + $tw / 2.0}]
     set tlo [expr {$top_track + [$R track_to_tap]}]
     set thi [expr {$tlo + [$R tap_h]}]
     set tyc [expr {($tlo + $thi) / 2.0}]
@@ -280,20 +325,86 @@ proc hyaprim::fetrow::draw {params} {
     set tapm1 [hyaprim::draw::rect metal1 [expr {$cx1 - [$R m1_over_mcon_dir]}] [{*}$Y [expr {$tyc - $mh}]] \
         [expr {$cx2 + [$R m1_over_mcon_dir]}] [{*}$Y [expr {$tyc + $mh}]]]
     set tapdiff [list $x0 [expr {min([{*}$Y $tlo],[{*}$Y $thi])}] $xend [expr {max([{*}$Y $tlo],[{*}$Y $thi])}]]
-    lappend shapes $tapdiff
 
-    # PMOS: one n-well over the row and its tap.
-    if {$type eq "p"} {
-        set e [expr {max([$R nwell_over_mvpdiff], [$R nwell_over_mvntap])}]
-        set wb [hyaprim::draw::grown [hyaprim::draw::bbox [list $dbox $tapdiff]] $e]
-        lappend shapes [hyaprim::draw::rect nwell {*}$wb]
+    return [list $tapm1 $tapdiff]
+}
+
+# Rows of ROWPARAMS (each a fetrow dict, ring 0 or none) stacked upward from y = 0. Nets on
+# more than one track (a diode's gate and drain, the dummies' source, each net across rows)
+# meet on metal1 columns beyond the rows' right end. RING 1: one guard ring around it all
+# as the body contact BODY_NET; RING 0: the rows' tap strips meet on a metal1 column beyond
+# the left end. Returns rows (each fetrow's result), bbox, and body (its metal1 box).
+proc hyaprim::fetrow::stack {rowparams ring type body_net} {
+    set R hyaprim::rule
+    set rows {}
+    set y0 0.0
+    set xend 0.0
+    foreach rp $rowparams {
+        if {[llength $rows]} {
+            # Stack the next row above the last one's tap.
+            set top [lindex [dict get [lindex $rows end] bbox] 3]
+            set nsd [llength [lsort -unique [hyaprim::fetrow::regions [hyaprim::fetrow::check $rp]]]]
+            set below [expr {[$R row_to_track] + [$R track_w] + ($nsd - 1) * [$R track_pitch]}]
+            set y0 [expr {$top + [$R track_to_tap] + $below}]
+        }
+        dict set rp y0 $y0
+        set r [hyaprim::fetrow::draw $rp]
+        lappend rows $r
+        set xend [expr {max($xend, [lindex [dict get $r diff] 2])}]
     }
+    set shapes {}
+    foreach r $rows { lappend shapes [dict get $r bbox] }
 
-    set xs {}
-    foreach e [concat $gxs $sxs] { lappend xs [lindex $e 1] }
-    return [dict create bbox [hyaprim::draw::bbox $shapes] diff $dbox tap $tapm1 \
-        gtracks $gtracks sdtracks $sdtracks fingers $finfo regions $reg \
-        xstubs [list [expr {[::tcl::mathfunc::min {*}$xs] - $sw2}] [expr {[::tcl::mathfunc::max {*}$xs] + $sw2}]]]
+    # Nets on more than one track (the diode's gate and drain, the dummies' source, each
+    # net across rows) meet on metal1 columns beyond the rows' right end.
+    set tracks {}
+    foreach r $rows {
+        foreach kind {gtracks sdtracks} {
+            dict for {n b} [dict get $r $kind] { dict lappend tracks $n $b }
+        }
+    }
+    set sw2 [expr {[$R stub_w] / 2.0}]
+    set v2 [expr {[$R via1] / 2.0}]
+    set ext [expr {$v2 + [$R m2_over_via1_dir]}]
+    set xc [expr {$xend + [$R end_col_gap] + $sw2}]
+    dict for {n bs} $tracks {
+        if {[llength $bs] < 2} continue
+        set ys {}
+        foreach b $bs {
+            lassign $b x1 y1 x2 y2
+            set yc [expr {($y1 + $y2) / 2.0}]
+            lappend ys $yc
+            hyaprim::draw::rect metal2 $x1 $y1 [expr {$xc + $ext}] $y2
+            hyaprim::draw::via1 $xc $yc
+        }
+        set cx [expr {$v2 + [$R m1_over_via1_dir]}]
+        lappend shapes [hyaprim::draw::rect metal1 [expr {$xc - $sw2}] [expr {[::tcl::mathfunc::min {*}$ys] - $cx}] \
+            [expr {$xc + $sw2}] [expr {[::tcl::mathfunc::max {*}$ys] + $cx}]]
+        set xc [expr {$xc + [$R col_pitch]}]
+    }
+    # Body taps of all rows meet on a metal1 column beyond the left end.
+    if {!$ring && [llength $rows] > 1} {
+        set xl [expr {[lindex [dict get [lindex $rows 0] diff] 0] - [$R end_col_gap] - $sw2}]
+        set ys {}
+        foreach r $rows {
+            lassign [dict get $r tap] x1 y1 x2 y2
+            hyaprim::draw::rect metal1 [expr {$xl - $sw2}] $y1 $x2 $y2
+            lappend ys $y1 $y2
+        }
+        lappend shapes [hyaprim::draw::rect metal1 [expr {$xl - $sw2}] [::tcl::mathfunc::min {*}$ys] \
+            [expr {$xl + $sw2}] [::tcl::mathfunc::max {*}$ys]]
+    }
+    # One guard ring around everything as the body contact.
+    set r0 [lindex $rows 0]
+    set body [dict get $r0 tap]
+    if {$ring} {
+        set gr [hyaprim::guardring::draw [dict create kind [expr {$type eq "n" ? "ptap" : "ntap"}] \
+            box [hyaprim::draw::grown [hyaprim::draw::bbox $shapes] [$R ring_gap]] \
+            width [$R ring_w] net $body_net]]
+        set body [lindex [dict get $gr ports] 0 2]
+        lappend shapes [dict get $gr bbox]
+    }
+    return [dict create rows $rows bbox [hyaprim::draw::bbox $shapes] body $body]
 }
 
 # The row's devices, one a finger letter, m = its finger count; dummies are left out.

@@ -6,7 +6,9 @@
 # has ratios(k) x mult units. `pattern` gives each row as one digit a unit, or is empty to
 # let `check` lay the units symmetric about each row's centre. Every branch's centroid must
 # coincide with the diode's (a pattern that cannot is refused). Each row has `dummies`
-# dummy fingers at each end, tied to the source; rows are stacked, each with its body tap.
+# dummy fingers at each end, tied to the source; rows are stacked. ring 1 puts one guard ring
+# (ptap for NMOS, ntap for PMOS) around all rows as the body contact, port B on its metal1;
+# ring 0 gives each row its own tap strip instead.
 
 namespace eval hyaprim::mirror {}
 
@@ -21,6 +23,7 @@ proc hyaprim::mirror::defaults {} {
         rows 1 \
         dummies 1 \
         pattern "" \
+        ring 1 \
         iunit 10e-6 \
     ]
 }
@@ -97,6 +100,7 @@ proc hyaprim::mirror::check {params} {
     hyaprim::check::integer $P rows [dict get $p rows] 1 4
     hyaprim::check::integer $P dummies [dict get $p dummies] 0 4
     hyaprim::check::number $P iunit [dict get $p iunit] 1e-7 1e-3 A 0
+    hyaprim::check::choice $P ring [dict get $p ring] {0 1}
     set ratios [dict get $p ratios]
     if {[catch {llength $ratios} nb] || $nb < 2 || $nb > 8} {
         error "mirror: parameter ratios = '$ratios' is not a list of 2 to 8 whole numbers"
@@ -184,7 +188,7 @@ proc hyaprim::mirror::row_params {p} {
         append f $dum
         lappend out [dict merge [hyaprim::fetrow::defaults] [dict create type [dict get $p type] \
             w [dict get $p w] l [dict get $p l] fingers $f gates $gates drains $drains \
-            source S dummy S body B]]
+            source S dummy S body B ring [expr {[dict get $p ring] ? "none" : 0}]]]
     }
     return $out
 }
@@ -198,76 +202,18 @@ proc hyaprim::mirror::ports {p} {
 # Draw into the current edit cell. Returns bbox and ports (list of {name layer box}).
 proc hyaprim::mirror::draw {params} {
     set p [check $params]
-    set R hyaprim::rule
-    set rows {}
-    set y0 0.0
-    set xend 0.0
-    foreach rp [row_params $p] {
-        if {[llength $rows]} {
-            # Stack the next row above the last one's tap.
-            set top [lindex [dict get [lindex $rows end] bbox] 3]
-            set nsd [llength [lsort -unique [hyaprim::fetrow::regions [hyaprim::fetrow::check $rp]]]]
-            set below [expr {[$R row_to_track] + [$R track_w] + ($nsd - 1) * [$R track_pitch]}]
-            set y0 [expr {$top + [$R track_to_tap] + $below}]
-        }
-        dict set rp y0 $y0
-        set r [hyaprim::fetrow::draw $rp]
-        lappend rows $r
-        set xend [expr {max($xend, [lindex [dict get $r diff] 2])}]
-    }
-    set shapes {}
-    foreach r $rows { lappend shapes [dict get $r bbox] }
-
-    # Nets on more than one track (the diode's gate and drain, the dummies' source, each
-    # net across rows) meet on metal1 columns beyond the rows' right end.
-    set tracks {}
-    foreach r $rows {
-        foreach kind {gtracks sdtracks} {
-            dict for {n b} [dict get $r $kind] { dict lappend tracks $n $b }
-        }
-    }
-    set sw2 [expr {[$R stub_w] / 2.0}]
-    set v2 [expr {[$R via1] / 2.0}]
-    set ext [expr {$v2 + [$R m2_over_via1_dir]}]
-    set xc [expr {$xend + [$R end_col_gap] + $sw2}]
-    dict for {n bs} $tracks {
-        if {[llength $bs] < 2} continue
-        set ys {}
-        foreach b $bs {
-            lassign $b x1 y1 x2 y2
-            set yc [expr {($y1 + $y2) / 2.0}]
-            lappend ys $yc
-            hyaprim::draw::rect metal2 $x1 $y1 [expr {$xc + $ext}] $y2
-            hyaprim::draw::via1 $xc $yc
-        }
-        set cx [expr {$v2 + [$R m1_over_via1_dir]}]
-        lappend shapes [hyaprim::draw::rect metal1 [expr {$xc - $sw2}] [expr {[::tcl::mathfunc::min {*}$ys] - $cx}] \
-            [expr {$xc + $sw2}] [expr {[::tcl::mathfunc::max {*}$ys] + $cx}]]
-        set xc [expr {$xc + [$R col_pitch]}]
-    }
-    # Body taps of all rows meet on a metal1 column beyond the left end.
-    if {[llength $rows] > 1} {
-        set xl [expr {[lindex [dict get [lindex $rows 0] diff] 0] - [$R end_col_gap] - $sw2}]
-        set ys {}
-        foreach r $rows {
-            lassign [dict get $r tap] x1 y1 x2 y2
-            hyaprim::draw::rect metal1 [expr {$xl - $sw2}] $y1 $x2 $y2
-            lappend ys $y1 $y2
-        }
-        lappend shapes [hyaprim::draw::rect metal1 [expr {$xl - $sw2}] [::tcl::mathfunc::min {*}$ys] \
-            [expr {$xl + $sw2}] [::tcl::mathfunc::max {*}$ys]]
-    }
-    # Ports on the first row: drains and source on their metal2 tracks, body on the tap.
-    set r0 [lindex $rows 0]
+    set st [hyaprim::fetrow::stack [row_params $p] [dict get $p ring] [dict get $p type] B]
+    set r0 [lindex [dict get $st rows] 0]
+    # Ports on the first row: drains and source on their metal2 tracks, body on its contact.
     set ports {}
     foreach n [ports $p] {
         if {$n eq "B"} {
-            lappend ports [list B metal1 [dict get $r0 tap]]
+            lappend ports [list B metal1 [dict get $st body]]
         } else {
             lappend ports [list $n metal2 [dict get $r0 sdtracks $n]]
         }
     }
-    return [dict create bbox [hyaprim::draw::bbox $shapes] ports $ports rows $rows]
+    return [dict create bbox [dict get $st bbox] ports $ports rows [dict get $st rows]]
 }
 
 proc hyaprim::mirror::devices {p} {

@@ -72,3 +72,11 @@ proc hyaprim::rule {name} {
     }
     return [dict get $t $name value]
 }
+
+# Guard rings.
+namespace eval hyaprim::rules {
+    def ring_w            0.41  licon.7     "guard-ring tap width: contact + 2 x 0.12 um"
+    def ring_pitch        0.36  licon.2     "guard-ring contact pitch: 0.17 um contact + 0.19 um (ct.2, so mcon stacks)"
+    def ring_m1_w         0.29  m1.5        "guard-ring metal1 width: mcon + 2 x 0.06 um"
+    def ring_gap          0.40  diff/tap.15b "a device primitive's outline to its guard ring's inner edge"
+}

@@ -58,7 +58,7 @@ proc run_bench {changes} {
     file mkdir $dir
     set cells ""
     foreach {cell prim params} $::hyaprim_cells {
-        append cells [hyaprim::mirror::netlist $cell [hyaprim::checked $prim $params]]
+        append cells [hyaprim::${prim}::netlist $cell [hyaprim::checked $prim $params]]
     }
     foreach {from to} $changes {
         if {[string first $from $cells] < 0} { error "bench test: '$from' is not in the netlists" }

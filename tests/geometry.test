@@ -70,14 +70,25 @@ proc extract_cell {cell} {
     extract all
     return [file join $::extdir $cell.ext]
 }
+# Per primitive: the source net, the reference branch, and the number of dummies.
+proc prim_geometry {prim p} {
+    switch $prim {
+        mirror   { return [list S D0 [expr {2 * [dict get $p dummies] * [dict get $p rows]}]] }
+        diffpair { return [list TAIL DA [expr {2 * [dict get $p dummies] * 2}]] }
+    }
+    return ""
+}
 foreach {cell prim params} $hyaprim_cells {
-    if {$prim ne "mirror"} continue
     set p [hyaprim::checked $prim $params]
-    test geometry-$cell-branches "$cell: drawn fingers, width and length of each branch equal the netlist's" -body {
-        set br [geometry::branches [geometry::read_ext [extract_cell $cell]] S]
+    set pg [prim_geometry $prim $p]
+    if {$pg eq ""} continue
+    lassign $pg src ref nd
+    test geometry-$cell-branches "$cell: drawn fingers, width, length and gate of each branch equal the netlist's" -body {
+        set br [geometry::branches [geometry::read_ext [extract_cell $cell]] $src]
         set bad {}
-        foreach d [hyaprim::mirror::devices $p] {
-            set net [lindex [dict get $d pins] 0]
+        set devs [hyaprim::${prim}::devices $p]
+        foreach d $devs {
+            lassign [dict get $d pins] net gate
             set want [dict get $d params]
             if {![dict exists $br $net]} { lappend bad "$net not drawn"; continue }
             set b [dict get $br $net]
@@ -87,15 +98,14 @@ foreach {cell prim params} $hyaprim_cells {
                     if {abs($v - [dict get $want $k]) > 1e-6} { lappend bad "$net: $k $v, netlist [dict get $want $k]"; break }
                 }
             }
-            if {[lsort -unique [dict get $b gates]] ne "D0"} { lappend bad "$net: gates on [lsort -unique [dict get $b gates]]" }
+            if {[lsort -unique [dict get $b gates]] ne $gate} { lappend bad "$net: gates on [lsort -unique [dict get $b gates]], netlist $gate" }
         }
-        set nd [expr {2 * [dict get $p dummies] * [dict get $p rows]}]
         if {![dict exists $br dummy] || [dict get $br dummy count] != $nd} { lappend bad "dummies: want $nd" }
-        if {[dict size $br] != [llength [dict get $p ratios]] + ($nd > 0)} { lappend bad "branches: [dict keys $br]" }
+        if {[dict size $br] != [llength $devs] + ($nd > 0)} { lappend bad "branches: [dict keys $br]" }
         set bad
     } -result {}
-    test geometry-$cell-centroid "$cell: every branch's drawn centroid lies on D0's within one grid step" -body {
-        set br [geometry::branches [geometry::read_ext [file join $::extdir $cell.ext]] S]
-        lindex [geometry::centroid_ok $br D0 [hyaprim::rule grid]] 0
+    test geometry-$cell-centroid "$cell: every branch's drawn centroid lies on $ref's within one grid step" -body {
+        set br [geometry::branches [geometry::read_ext [file join $::extdir $cell.ext]] $src]
+        lindex [geometry::centroid_ok $br $ref [hyaprim::rule grid]] 0
     } -match glob -result D*
 }

@@ -13,6 +13,7 @@ set mirror_cases {
     dummies      {-}                  {5 -1}
     pattern      {1a01 {1 2}}         {0111 0001}
     iunit        {10uA}               {1.0 0}
+    ring         {yes}                {2}
 }
 set fetrow_cases {
     type     {N}            {x}
@@ -25,6 +26,7 @@ set fetrow_cases {
     body     {B-}           {S}
     dummy    {{}}           {X}
     flip     {yes}          {2}
+    ring     {r}            {2}
     x0       {a}            {1e6}
     y0       {b}            {-1e6}
 }
@@ -40,7 +42,25 @@ proc expect_refused {prim params key} {
     return ok
 }
 
-foreach {prim cases} [list mirror $mirror_cases fetrow $fetrow_cases] {
+set diffpair_cases {
+    type         {P}                  {x}
+    w            {5u}                 {0.2 10.5}
+    l            {one}                {0.45}
+    units        {2.5}                {0 17}
+    unit_fingers {x}                  {3 0}
+    dummies      {a}                  {-1 5}
+    pattern      {{ABBA BAXB} {ABBA}} {{AABB AABB} {ABBB BAAA}}
+    ring         {on}                 {2}
+    itail        {20uA}               {2e-3 1e-9}
+}
+set guardring_cases {
+    kind   {{ptap ntap}}      {pwell}
+    box    {{0 0 5} {0 0 a 5}} {{0 0 0.2 5} {5 0 0 5}}
+    width  {wide}             {0.2 3}
+    net    {1B}               {{B C}}
+}
+
+foreach {prim cases} [list mirror $mirror_cases fetrow $fetrow_cases diffpair $diffpair_cases guardring $guardring_cases] {
     foreach {key garbled outside} $cases {
         test params-$prim-$key-missing "$prim refuses a missing $key" -body {
             set full [hyaprim::${prim}::defaults]
@@ -78,7 +98,8 @@ proc cell_layers {} {
     select clear
     return $l
 }
-foreach {prim bad} {mirror {w 0.1} mirror {pattern 0011 ratios {1 1} mult 2} fetrow {fingers dAdAd}} {
+foreach {prim bad} {mirror {w 0.1} mirror {pattern 0011 ratios {1 1} mult 2} fetrow {fingers dAdAd}
+                   diffpair {pattern {AABB AABB}} guardring {box {0 0 1}}} {
     test params-draws-nothing-$prim-[lindex $bad 0] "a refused $prim draws nothing" -body {
         cellname create tparams_empty
         load tparams_empty

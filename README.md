@@ -5,8 +5,10 @@ kit-generated device is placed), and the analog cells built only from them: firs
 two-stage Miller OTA, then an integrate-and-fire neuron.
 
 Built so far: the library core (`hyaprim/`: rules, painting helpers, netlist writer,
-parameter checks), the shared finger row (`fetrow`) and the interdigitated current mirror
-(`mirror`), signed off at four sizes (`cells/prims.tcl`). Everything not built or not met
+parameter checks), the shared finger row (`fetrow`), n-tap and p-tap guard rings
+(`guardring`), the interdigitated current mirror (`mirror`, four sizes) and the
+common-centroid differential pair (`diffpair`, three sizes), each device cell in its own
+guard ring (`cells/prims.tcl`). Everything not built or not met
 yet stands in `signoff/pending`, which `make test` prints whole.
 
 ## Commands
@@ -14,8 +16,9 @@ yet stands in `signoff/pending`, which `make test` prints whole.
 1. `make` builds every layout and netlist from source: `build/mag/CELL.mag`,
    `build/spice/CELL.spice` for each cell in `cells/prims.tcl`.
 2. `make test` runs every test and every sign-off: the Tcl tests (tcltest, in Magic's
-   interpreter, closing with `N passed, N failed`), then `signoff run signoff/prims.toml`
-   whole, its elapsed time, and `signoff/pending`.
+   interpreter, closing with `N passed, N failed`), the guard-ring check on every built
+   cell (`make check-guardrings`), then `signoff run signoff/prims.toml` whole, its elapsed
+   time, and `signoff/pending`.
 
 `make help` lists the other targets. CI runs `bash .ci/run`, which checks the tools below
 and runs `make test`.
@@ -35,12 +38,13 @@ and runs `make test`.
 
 | path | what |
 |---|---|
-| `hyaprim/` | the Tcl package: `rules.tcl` (every drawn value with its rule name), `check.tcl`, `draw.tcl`, `netlist.tcl`, `fetrow.tcl`, `mirror.tcl`, `build.tcl` (`hyaprim::build`) |
+| `hyaprim/` | the Tcl package: `rules.tcl` (every drawn value with its rule name), `check.tcl`, `draw.tcl`, `netlist.tcl`, `guardring.tcl`, `fetrow.tcl`, `mirror.tcl`, `diffpair.tcl`, `build.tcl` (`hyaprim::build`) |
 | `cells/prims.tcl` | the cells that are signed off, with their parameters |
 | `benches/` | ngspice decks that signoff runs |
 | `checks/geometry.tcl` | reads Magic's extraction of a built cell: fingers, widths, centroids |
+| `checks/guardring.tcl` | the guard-ring check: each ring closed, contacts at no more than the drawn pitch on every side, every transistor inside a ring of its body's type; prints `guardring ok` or `guardring BROKEN` a ring, exits non-zero on any fault |
 | `signoff/` | `prims.toml`, the locked `*.limits.toml`, `pending` |
-| `tests/` | tcltest files; `tests/cases` inputs written here; `tests/misses.txt` listed misses |
+| `tests/` | tcltest files; `tests/cases` inputs written here; `tests/faults` planted-bug patches; `tests/misses.txt` listed misses |
 | `docs/` | the review table, design notes |
 
 ## Using a primitive
