@@ -34,8 +34,10 @@ $(STAMP): $(LIB) cells/prims.tcl scripts/build_cells.tcl
 unit: build
 	$(MAGIC) tests/all.tcl </dev/null
 
+# Every cell drawn with a guard ring (build/ring_cells.txt, written by the build); none is a failure.
 check-guardrings: build
-	GUARDRING_CELLS="$$(ls build/mag/*.mag)" $(MAGIC) checks/guardring.tcl </dev/null 2>&1 | grep '^guardring '; \
+	@test -s build/ring_cells.txt || { echo "check-guardrings: build/ring_cells.txt is missing or empty"; exit 1; }
+	GUARDRING_CELLS="$$(sed 's|.*|build/mag/&.mag|' build/ring_cells.txt)" $(MAGIC) checks/guardring.tcl </dev/null 2>&1 | grep '^guardring '; \
 	exit $${PIPESTATUS[0]}
 
 signoff: build

@@ -7,7 +7,8 @@
 namespace eval geometry {}
 
 # Devices of an .ext file. Returns a list of dicts:
-#   model x y w l gate sub terms   (x, y, w, l in um; terms: the other terminals' nets)
+#   model x y w l gate sub terms   (x, y, w, l in um; terms: the other terminals' nets;
+#   for a capacitor, gate is the top plate's net)
 proc geometry::read_ext {path} {
     if {![file readable $path]} {
         error "geometry: cannot read $path"
@@ -36,7 +37,8 @@ proc geometry::read_ext {path} {
             error "geometry: $path line $n: device line unparsed: $line"
         }
         lassign $line - kind model x1 y1 x2 y2
-        if {$kind ne "msubckt" && $kind ne "mosfet" && $kind ne "subckt"} {
+        # Transistors, and capacitors (csubckt: the top plate stands where a gate would).
+        if {$kind ni {msubckt mosfet subckt csubckt}} {
             error "geometry: $path line $n: device kind '$kind' unparsed"
         }
         foreach v [list $x1 $y1 $x2 $y2] {

@@ -22,6 +22,19 @@ proc hyaprim::draw::rect {layer x1 y1 x2 y2} {
     return $b
 }
 
+# Erase LAYER over the rectangle (x1,y1)-(x2,y2); returns the snapped box.
+proc hyaprim::draw::clear {layer x1 y1 x2 y2} {
+    set b [list [ongrid [expr {min($x1,$x2)}]] [ongrid [expr {min($y1,$y2)}]] \
+                [ongrid [expr {max($x1,$x2)}]] [ongrid [expr {max($y1,$y2)}]]]
+    lassign $b a c d e
+    if {$d <= $a || $e <= $c} {
+        error "hyaprim::draw::clear: empty $layer box $b"
+    }
+    box ${a}um ${c}um ${d}um ${e}um
+    erase $layer
+    return $b
+}
+
 # Positions of N contacts of SIZE at PITCH centred in the span lo..hi, keeping INSET from
 # each end. Returns the list of lower edges; at least one contact, or an error.
 proc hyaprim::draw::cut_positions {lo hi size space inset} {

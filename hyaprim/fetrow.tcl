@@ -16,7 +16,8 @@
 # PMOS rows sit in an n-well that holds the tap.
 # ring 1 draws a guard ring (ptap for NMOS, ntap for PMOS) around the row in place of the
 # strip, with port body on its metal1; ring none draws no body contact, for a primitive that
-# rings several rows itself.
+# rings several rows itself. `row` draws the bare row (for `stack`); `draw` draws a whole
+# one-row cell through `stack`, which joins a net's tracks.
 
 namespace eval hyaprim::fetrow {}
 
@@ -130,7 +131,7 @@ proc hyaprim::fetrow::pitch {l} {
 #   bbox, diff (diffusion box), tap (metal1 box of the body strip),
 #   gtracks / sdtracks (net -> metal2 box), fingers (list of {letter net gate-box}),
 #   xstubs (x extent of the stubs, for joining columns beyond).
-proc hyaprim::fetrow::draw {params} {
+proc hyaprim::fetrow::row {params} {
     set p [check $params]
     dict with p {}
     set R hyaprim::rule
@@ -348,7 +349,7 @@ proc hyaprim::fetrow::stack {rowparams ring type body_net} {
             set y0 [expr {$top + [$R track_to_tap] + $below}]
         }
         dict set rp y0 $y0
-        set r [hyaprim::fetrow::draw $rp]
+        set r [hyaprim::fetrow::row $rp]
         lappend rows $r
         set xend [expr {max($xend, [lindex [dict get $r diff] 2])}]
     }
@@ -405,6 +406,32 @@ proc hyaprim::fetrow::stack {rowparams ring type body_net} {
         lappend shapes [dict get $gr bbox]
     }
     return [dict create rows $rows bbox [hyaprim::draw::bbox $shapes] body $body]
+}
+
+# A whole one-row cell: the row drawn by `row` with its nets joined as `stack` joins them
+# (the dummies' gate track meets the source track), its body tap or guard ring, and its
+# ports in the netlist's order: each net on its metal2 track, the body on the tap's metal1.
+# ring none is for rows that a primitive rings itself, so it is refused here.
+proc hyaprim::fetrow::draw {params} {
+    set p [check $params]
+    if {[dict get $p ring] eq "none"} {
+        error "fetrow: parameter ring = none leaves the body unconnected: a cell needs ring 0 or 1"
+    }
+    # ring 0: the row's own tap strip; ring 1: the ring that stack draws around the row.
+    set rp [expr {[dict get $p ring] eq "1" ? [dict replace $p ring none] : $p}]
+    set st [stack [list $rp] [dict get $p ring] [dict get $p type] [dict get $p body]]
+    set r [lindex [dict get $st rows] 0]
+    set ports {}
+    foreach n [ports $p] {
+        if {[dict exists [dict get $r gtracks] $n]} {
+            lappend ports [list $n metal2 [dict get $r gtracks $n]]
+        } elseif {[dict exists [dict get $r sdtracks] $n]} {
+            lappend ports [list $n metal2 [dict get $r sdtracks $n]]
+        } elseif {$n eq [dict get $p body]} {
+            lappend ports [list $n metal1 [dict get $st body]]
+        }
+    }
+    return [dict create bbox [dict get $st bbox] ports $ports row $r]
 }
 
 # The row's devices, one a finger letter, m = its finger count; dummies are left out.

@@ -80,3 +80,41 @@ namespace eval hyaprim::rules {
     def ring_m1_w         0.29  m1.5        "guard-ring metal1 width: mcon + 2 x 0.06 um"
     def ring_gap          0.40  diff/tap.15b "a device primitive's outline to its guard ring's inner edge"
 }
+
+# Upper metals and their vias (route.tcl), as Magic draws them: a via type is its cut plus the
+# via's own surround, so the sizes below are Magic's drawn sizes.
+namespace eval hyaprim::rules {
+    def via2              0.28  via2.1a     "via2 as Magic draws it: 0.2 um cut + 2 x 0.04 um (via2.4)"
+    def via2_space        0.12  via2.2      "via2 spacing as Magic draws it (0.2 um cut spacing)"
+    def m2_over_via2_dir  0.045 via2.4a     "metal2 overlap of via2 beyond Magic's drawn via, one direction"
+    def m3_over_via2      0.025 met3.4      "metal3 overlap of via2 beyond Magic's drawn via"
+    def m2_area           0.0676 met2.6     "metal2 minimum area (um^2)"
+    def m3_w              0.30  met3.1      "metal3 width"
+    def m3_space          0.30  met3.2      "metal3 spacing"
+    def m3_wide_space     0.40  met3.3d     "metal3 wider than 3 um to unrelated metal3"
+    def m3_area           0.24  met3.6      "metal3 minimum area (um^2)"
+    def via3              0.32  via3.1      "via3 as Magic draws it: 0.2 um cut + 2 x 0.06 um (via3.4)"
+    def via3_space        0.08  via3.2      "via3 spacing as Magic draws it (0.2 um cut spacing)"
+    def m3_over_via3_dir  0.03  via3.5      "metal3 overlap of via3 beyond Magic's drawn via, one direction"
+    def m4_over_via3      0.005 met4.3      "metal4 overlap of via3 beyond Magic's drawn via"
+    def m4_w              0.30  met4.1      "metal4 width"
+    def m4_space          0.30  met4.2      "metal4 spacing"
+    def m4_wide_space     0.40  met4.5b     "metal4 wider than 3 um to unrelated metal4"
+    def m4_area           0.24  met4.4a     "metal4 minimum area (um^2)"
+}
+
+# MiM capacitor sky130_fd_pr__cap_mim_m3_1: capm (Magic mimcap) over a metal3 bottom plate,
+# the top plate reached by the MiM contact (Magic mimcc, a via3) from metal4.
+namespace eval hyaprim::rules {
+    def mim_w_min         2.0   capm.1      "unit side: the model's smallest (capm.1 allows 1 um)"
+    def mim_w_max         30.0  capm.12     "unit side: the model's largest, the rule's largest area"
+    def mim_gap           2.00  capm.2b     "unit to unit (capm.2a 0.84 um): the bottom plate is slotted between columns, and each unit's plate (capm + 0.14 um) keeps 1.2 um to the next"
+    def mim_cc_inset      0.20  capm.4      "capm edge to the MiM contact (0.14 um), as the kit generator draws it"
+    def m4_over_mimcc     0.005 met4.3      "metal4 overlap of the MiM contact"
+    def mim_cc_patch      1.00  via3.1      "side of the square MiM contact patch at a unit's strap end (0.32 um least): little metal4 over the bottom plate"
+    def m3_over_capm      0.20  capm.3      "bottom-plate metal3 beyond capm (0.14 um)"
+    def capm_to_via3      0.30  capm.5      "capm to a via3 outside it (0.14 um cut spacing, 0.08 um to Magic's via)"
+    def capm_to_m3        1.34  capm.11     "capm to unrelated metal3: a neighbour of the array keeps this clear"
+    def mim_strap_w       0.40  met4.1      "metal4 top-plate strap width"
+    def mim_bus_gap       0.60  met4.5b     "bottom-plate metal3 edge to the top-plate bus, both wide"
+}

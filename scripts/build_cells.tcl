@@ -1,13 +1,22 @@
 # Run in Magic (make build): draw every cell that cells/prims.tcl lists into build/.
-# Any failure exits non-zero, so make stops.
+# Also writes build/ring_cells.txt: the cells drawn with a guard ring (ring 1), which
+# make check-guardrings holds to the guard-ring check. Any failure exits non-zero, so make stops.
 if {[catch {
     lappend auto_path [file normalize hyaprim]
     package require hyaprim
     source cells/prims.tcl
+    set ringed {}
     foreach {cell prim params} $hyaprim_cells {
         hyaprim::build $prim $cell $params build
+        set p [hyaprim::checked $prim $params]
+        if {[dict exists $p ring] && [dict get $p ring] eq "1"} {
+            lappend ringed $cell
+        }
         puts "built $cell ($prim)"
     }
+    set fh [open build/ring_cells.txt w]
+    foreach cell $ringed { puts $fh $cell }
+    close $fh
 } err]} {
     puts stderr "build_cells: $err"
     exit 1

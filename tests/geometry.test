@@ -75,6 +75,7 @@ proc prim_geometry {prim p} {
     switch $prim {
         mirror   { return [list S D0 [expr {2 * [dict get $p dummies] * [dict get $p rows]}]] }
         diffpair { return [list TAIL DA [expr {2 * [dict get $p dummies] * 2}]] }
+        fetrow   { return [list [dict get $p source] "" [regexp -all d [dict get $p fingers]]] }
     }
     return ""
 }
@@ -104,6 +105,7 @@ foreach {cell prim params} $hyaprim_cells {
         if {[dict size $br] != [llength $devs] + ($nd > 0)} { lappend bad "branches: [dict keys $br]" }
         set bad
     } -result {}
+    if {$ref eq ""} continue
     test geometry-$cell-centroid "$cell: every branch's drawn centroid lies on $ref's within one grid step" -body {
         set br [geometry::branches [geometry::read_ext [file join $::extdir $cell.ext]] $src]
         lindex [geometry::centroid_ok $br $ref [hyaprim::rule grid]] 0

@@ -60,7 +60,15 @@ set guardring_cases {
     net    {1B}               {{B C}}
 }
 
-foreach {prim cases} [list mirror $mirror_cases fetrow $fetrow_cases diffpair $diffpair_cases guardring $guardring_cases] {
+set mimcap_cases {
+    w      {6u {}}            {1.5 31 6.001}
+    l      {x}                {0 40}
+    rows   {2.0 two}          {0 9}
+    cols   {c}                {0 9}
+    dummy  {yes}              {2}
+}
+
+foreach {prim cases} [list mirror $mirror_cases fetrow $fetrow_cases diffpair $diffpair_cases guardring $guardring_cases mimcap $mimcap_cases] {
     foreach {key garbled outside} $cases {
         test params-$prim-$key-missing "$prim refuses a missing $key" -body {
             set full [hyaprim::${prim}::defaults]
@@ -99,7 +107,7 @@ proc cell_layers {} {
     return $l
 }
 foreach {prim bad} {mirror {w 0.1} mirror {pattern 0011 ratios {1 1} mult 2} fetrow {fingers dAdAd}
-                   diffpair {pattern {AABB AABB}} guardring {box {0 0 1}}} {
+                   diffpair {pattern {AABB AABB}} guardring {box {0 0 1}} mimcap {rows 0}} {
     test params-draws-nothing-$prim-[lindex $bad 0] "a refused $prim draws nothing" -body {
         cellname create tparams_empty
         load tparams_empty
