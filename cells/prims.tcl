@@ -1,7 +1,9 @@
 # The primitive cells that are signed off (signoff/prims.toml lists the same names).
 # Each entry: cell name, primitive, parameters. A mirror's iunit is the current of one unit
 # that it is drawn for (benches/prim_mirror.sp feeds each diode with iunit x its units); a
-# pair's itail is its tail current (benches/prim_diffpair.sp feeds the tail with it).
+# pair's itail is its tail current (benches/prim_diffpair.sp feeds the tail with it). A poly
+# resistor's l is the model length of one segment (benches/prim_polyres.sp sets the kit's
+# chain to it); the total at tt, 27 C is in its name.
 set hyaprim_cells {
     hp_mirror_n11  mirror {type n w 1.25 l 2 ratios {1 1} mult 2 unit_fingers 2 rows 1 iunit 5e-6}
     hp_mirror_n14  mirror {type n w 2 l 1 ratios {1 4} mult 1 unit_fingers 2 rows 1 iunit 10e-6}
@@ -10,4 +12,7 @@ set hyaprim_cells {
     hp_pair_p40    diffpair {type p w 5 l 1 units 2 unit_fingers 2 itail 20e-6}
     hp_pair_p16    diffpair {type p w 2 l 2 units 2 unit_fingers 2 itail 10e-6}
     hp_pair_n10    diffpair {type n w 2.5 l 1 units 1 unit_fingers 2 itail 10e-6}
+    hp_res_1p41_5k  polyres {w 1.41 l 4.2 segments 4 dummies 1 dummy_net BODY ring 1}
+    hp_res_p35_9k   polyres {w 0.35 l 2 segments 3 dummies 1 dummy_net DUM ring 1}
+    hp_res_2p85_12k polyres {w 2.85 l 20 segments 5 dummies 2 dummy_net DUM ring 1}
 }

@@ -1,7 +1,8 @@
 # geometry: what a built cell holds, read from Magic's own extraction (.ext), not from the
 # drawing code's bookkeeping. Used by the tests of every device primitive:
 #   - each branch's finger count, finger width and length against its netlist;
-#   - each branch's centroid against the reference branch's (common centroid).
+#   - each branch's centroid against the reference branch's (common centroid);
+#   - a resistor's segments (count, drawn length and width) and their series chain.
 # Pure Tcl: runs in tclsh or Magic. Any line it cannot read is an error, never a skip.
 
 namespace eval geometry {}
@@ -150,4 +151,124 @@ proc geometry::centroid_ok {br ref tol} {
         error [format "geometry: centroid of %s is %.3f um from %s's (limit %.3f um)" $net $off $ref $tol]
     }
     return [list $net [format %.3f $off]]
+}
+
+# Resistors of an .ext file (Magic's rsubckt devices, such as res_high_po). Returns a list of
+# dicts: model x y l w sub terms   (x, y, l, w in um; l is the drawn body length, w the
+# width of the terminal edges, the mean of the two; terms: the two end nets). Any other
+# device, or a line it cannot read, is an error.
+proc geometry::read_res {path} {
+    if {![file readable $path]} {
+        error "geometry: cannot read $path"
+    }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    set unit ""
+    set devs {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {[string match "scale *" $line]} {
+            if {[catch {lassign $line - r c lscale}] || ![string is double -strict $lscale] || $lscale <= 0} {
+                error "geometry: $path line $n: scale line unparsed: $line"
+            }
+            set unit [expr {$lscale * 1e-8}]
+            continue
+        }
+        if {![string match "device *" $line]} continue
+        if {$unit eq ""} {
+            error "geometry: $path line $n: device before any scale line"
+        }
+        if {[catch {llength $line} len] || $len < 8} {
+            error "geometry: $path line $n: device line unparsed: $line"
+        }
+        lassign $line - kind model x1 y1
+        if {$kind ne "rsubckt"} {
+            error "geometry: $path line $n: device kind '$kind' is not a resistor (rsubckt)"
+        }
+        foreach v [list $x1 $y1] {
+            if {![string is integer -strict $v]} {
+                error "geometry: $path line $n: device position '$v' unparsed"
+            }
+        }
+        set rest [lrange $line 7 end]
+        set params {}
+        while {[llength $rest] && [regexp {^([a-z]+)=(.*)$} [lindex $rest 0] -> k v]} {
+            dict set params $k $v
+            set rest [lrange $rest 1 end]
+        }
+        if {![dict exists $params l] || ![string is integer -strict [dict get $params l]]} {
+            error "geometry: $path line $n: resistor has no whole l"
+        }
+        # Substrate node, the body's own node (length 0), then the two ends.
+        if {[llength $rest] != 10} {
+            error "geometry: $path line $n: terminals unparsed: $rest"
+        }
+        set sub [lindex $rest 0]
+        set terms {}
+        set edge 0
+        foreach {node elen attr} [lrange $rest 4 end] {
+            if {![string is integer -strict $elen]} {
+                error "geometry: $path line $n: terminal length '$elen' unparsed"
+            }
+            lappend terms $node
+            incr edge $elen
+        }
+        lappend devs [dict create model $model \
+            x [expr {$x1 * $unit}] y [expr {$y1 * $unit}] \
+            l [expr {[dict get $params l] * $unit}] w [expr {$edge / 2.0 * $unit}] \
+            sub $sub terms $terms]
+    }
+    if {$unit eq ""} {
+        error "geometry: $path has no scale line"
+    }
+    if {![llength $devs]} {
+        error "geometry: $path holds no resistor"
+    }
+    return $devs
+}
+
+# The series chain of resistors DEVS from net A to net B, and the dummies (both ends on
+# DUMMY). Returns a dict: chain (the devices in order from A), dummies (the rest). A device
+# with one end on DUMMY, a branch, a chain that does not reach B, or a device off the chain
+# is an error.
+proc geometry::res_chain {devs a b dummy} {
+    set dums {}
+    set live {}
+    foreach d $devs {
+        lassign [dict get $d terms] t1 t2
+        if {$t1 eq $dummy && $t2 eq $dummy} {
+            lappend dums $d
+        } elseif {$t1 eq $dummy || $t2 eq $dummy} {
+            error [format "geometry: resistor at (%.3f, %.3f) um has one end on %s: {%s}" \
+                [dict get $d x] [dict get $d y] $dummy [dict get $d terms]]
+        } else {
+            lappend live $d
+        }
+    }
+    set chain {}
+    set at $a
+    while {$at ne $b} {
+        set found {}
+        foreach i [lsort -integer -decreasing [lsearch -all $live *]] {
+            if {$at in [dict get [lindex $live $i] terms]} { lappend found $i }
+        }
+        if {[llength $found] == 0} {
+            error "geometry: the chain from $a stops at $at after [llength $chain] resistor(s)"
+        }
+        if {[llength $found] > 1} {
+            error "geometry: the chain from $a branches at $at ([llength $found] resistors)"
+        }
+        set i [lindex $found 0]
+        set d [lindex $live $i]
+        set live [lreplace $live $i $i]
+        lappend chain $d
+        lassign [dict get $d terms] t1 t2
+        set at [expr {$t1 eq $at ? $t2 : $t1}]
+    }
+    if {[llength $live]} {
+        error "geometry: [llength $live] resistor(s) off the chain from $a to $b"
+    }
+    return [dict create chain $chain dummies $dums]
 }

@@ -80,3 +80,14 @@ namespace eval hyaprim::rules {
     def ring_m1_w         0.29  m1.5        "guard-ring metal1 width: mcon + 2 x 0.06 um"
     def ring_gap          0.40  diff/tap.15b "a device primitive's outline to its guard ring's inner edge"
 }
+
+# Poly resistors.
+namespace eval hyaprim::rules {
+    def res_widths        {0.35 0.69 1.41 2.85 5.73} poly.1a "p+ poly resistor widths the kit models (res_high_po_0p35 to _5p73); 0.35 um is the least"
+    def res_l_min         0.51  poly.1a     "least model length of a segment: a 0.35 um drawn body (poly.1a width) + 0.16 um"
+    def res_l_max         100.0 model       "most model length of a segment that hyaprim draws"
+    def res_l_delta       0.16  extract     "model l less drawn body length: Magic extracts res_high_po as l = drawn + 0.16 um"
+    def res_head_l        2.16  licon.1c    "xpc head beyond the body: 2.0 um contact slot + 2 x 0.08 um (licon.1c + li.5)"
+    def res_space         0.48  poly.9      "poly resistor to poly: segment to segment, dummies included"
+    def res_to_diff       0.48  poly.9      "poly resistor to diffusion: segment outline to the guard ring's inner edge"
+}

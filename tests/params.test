@@ -59,8 +59,17 @@ set guardring_cases {
     width  {wide}             {0.2 3}
     net    {1B}               {{B C}}
 }
+set polyres_cases {
+    w          {1p41 {}}           {0.3 1.0 6.0 0.7}
+    l          {4um abc}           {0.5 150 4.201}
+    segments   {four 2.5}          {0 41}
+    dummies    {one}               {3 -1}
+    dummy_net  {1D {D M} {}}       {A B}
+    ring       {yes}               {2 -1}
+}
 
-foreach {prim cases} [list mirror $mirror_cases fetrow $fetrow_cases diffpair $diffpair_cases guardring $guardring_cases] {
+foreach {prim cases} [list mirror $mirror_cases fetrow $fetrow_cases diffpair $diffpair_cases guardring $guardring_cases \
+                          polyres $polyres_cases] {
     foreach {key garbled outside} $cases {
         test params-$prim-$key-missing "$prim refuses a missing $key" -body {
             set full [hyaprim::${prim}::defaults]
@@ -99,7 +108,8 @@ proc cell_layers {} {
     return $l
 }
 foreach {prim bad} {mirror {w 0.1} mirror {pattern 0011 ratios {1 1} mult 2} fetrow {fingers dAdAd}
-                   diffpair {pattern {AABB AABB}} guardring {box {0 0 1}}} {
+                   diffpair {pattern {AABB AABB}} guardring {box {0 0 1}}
+                   polyres {w 1.0} polyres {dummy_net A} polyres {ring 0}} {
     test params-draws-nothing-$prim-[lindex $bad 0] "a refused $prim draws nothing" -body {
         cellname create tparams_empty
         load tparams_empty

@@ -6,9 +6,10 @@ two-stage Miller OTA, then an integrate-and-fire neuron.
 
 Built so far: the library core (`hyaprim/`: rules, painting helpers, netlist writer,
 parameter checks), the shared finger row (`fetrow`), n-tap and p-tap guard rings
-(`guardring`), the interdigitated current mirror (`mirror`, four sizes) and the
-common-centroid differential pair (`diffpair`, three sizes), each device cell in its own
-guard ring (`cells/prims.tcl`). Everything not built or not met
+(`guardring`), the interdigitated current mirror (`mirror`, four sizes), the
+common-centroid differential pair (`diffpair`, three sizes) and the p+ poly resistor
+(`polyres`, three sizes, dummies at each end), each device cell in its own guard ring
+(`cells/prims.tcl`). Everything not built or not met
 yet stands in `signoff/pending`, which `make test` prints whole.
 
 ## Commands
@@ -38,10 +39,10 @@ and runs `make test`.
 
 | path | what |
 |---|---|
-| `hyaprim/` | the Tcl package: `rules.tcl` (every drawn value with its rule name), `check.tcl`, `draw.tcl`, `netlist.tcl`, `guardring.tcl`, `fetrow.tcl`, `mirror.tcl`, `diffpair.tcl`, `build.tcl` (`hyaprim::build`) |
+| `hyaprim/` | the Tcl package: `rules.tcl` (every drawn value with its rule name), `check.tcl`, `draw.tcl`, `netlist.tcl`, `guardring.tcl`, `fetrow.tcl`, `mirror.tcl`, `diffpair.tcl`, `polyres.tcl`, `build.tcl` (`hyaprim::build`) |
 | `cells/prims.tcl` | the cells that are signed off, with their parameters |
 | `benches/` | ngspice decks that signoff runs |
-| `checks/geometry.tcl` | reads Magic's extraction of a built cell: fingers, widths, centroids |
+| `checks/geometry.tcl` | reads Magic's extraction of a built cell: fingers, widths, centroids; a resistor's segments and their series chain |
 | `checks/guardring.tcl` | the guard-ring check: each ring closed, contacts at no more than the drawn pitch on every side, every transistor inside a ring of its body's type; prints `guardring ok` or `guardring BROKEN` a ring, exits non-zero on any fault |
 | `signoff/` | `prims.toml`, the locked `*.limits.toml`, `pending` |
 | `tests/` | tcltest files; `tests/cases` inputs written here; `tests/faults` planted-bug patches; `tests/misses.txt` listed misses |

@@ -2,14 +2,14 @@
 
 One row for each finding of the design review of the plan (DR1 to DR12): the test or run in
 this project that answers it, or "open" with the step of the plan (the architecture, section 9)
-that will. State as of the guard rings and the differential pair (issue 3).
+that will. State as of the poly resistor (issue 4, part 2).
 
 | # | finding | answered by | state |
 |---|---|---|---|
 | DR1 | output swing missed by the first cut at every corner | the sizing run at 18 corners and the swing bench on the schematic | open: step 4 (sizing), step 5 (swing bench) |
-| DR2 | the primitives' sign-off can never pass (no [[spec]] row; pending rows with nothing under them) | `signoff/prims.toml` has the mirror bench `benches/prim_mirror.sp` and binding ratio-error rows at 18 corners; the pending copy holds no prims row under which nothing fails; `benches/prim_diffpair.sp` has the pair's offset rows at 18 corners; `make signoff` in CI ends `SIGNOFF PASS prims` | answered for the mirror and the pair; the MiM array and resistor add theirs in step 3 |
-| DR3 | a device primitive has a port B and no tap | every mirror and pair cell is drawn in a closed guard ring (`ring 1`) carrying B on its metal1; `make check-guardrings` finds each ring closed with contacts at the drawn pitch, and each transistor inside a ring of its body's type; signoff's lvs and pex pass on all seven cells | answered for the mirror and the pair |
-| DR4 | dummies tied to the rail short the row ends | `fetrow check` gives a dummy one net on gate, source and drain and refuses it beside another net (tests/dummies.test: dummy-beside-drain, dummy-tied-elsewhere, dummy-right-end-elsewhere); mirror rows end on the source (mirror-rows-end-on-source); the extracted dummies have every terminal on S (tests/geometry.test, CELL-branches); lvs passes; the pair's dummies take TAIL and a dummy tied to the rail is refused (tests/diffpair.test) | answered for the mirror and the pair |
+| DR2 | the primitives' sign-off can never pass (no [[spec]] row; pending rows with nothing under them) | `signoff/prims.toml` has the mirror bench `benches/prim_mirror.sp` and binding ratio-error rows at 18 corners; the pending copy holds no prims row under which nothing fails; `benches/prim_diffpair.sp` has the pair's offset rows at 18 corners; `benches/prim_polyres.sp` has the resistors' error rows against the kit's model chain at 18 corners; `make signoff` in CI ends `SIGNOFF PASS prims` | answered for the mirror, the pair and the poly resistor; the MiM array adds its own in step 3 |
+| DR3 | a device primitive has a port B and no tap | every mirror and pair cell is drawn in a closed guard ring (`ring 1`) carrying B on its metal1, every poly resistor in a p-tap ring carrying BODY; `make check-guardrings` finds each ring closed with contacts at the drawn pitch, and each transistor inside a ring of its body's type; signoff's lvs and pex pass on all ten cells | answered for the mirror, the pair and the poly resistor |
+| DR4 | dummies tied to the rail short the row ends | `fetrow check` gives a dummy one net on gate, source and drain and refuses it beside another net (tests/dummies.test: dummy-beside-drain, dummy-tied-elsewhere, dummy-right-end-elsewhere); mirror rows end on the source (mirror-rows-end-on-source); the extracted dummies have every terminal on S (tests/geometry.test, CELL-branches); lvs passes; the pair's dummies take TAIL and a dummy tied to the rail is refused (tests/diffpair.test); a resistor's dummies stand on poly of their own with both heads on dummy_net, and the extracted dummies have both ends there (tests/polyres.test, polyres-CELL-segments) | answered for the mirror, the pair and the poly resistor |
 | DR5 | layout fault patches never reach the built layout | the Makefile uses relative paths and `make build` remakes every layout from the Tcl sources; the fault `guardring_tap_row` in `signoff/prims.toml` patches `hyaprim/guardring.tcl`, rebuilds and is caught by `make check-guardrings` (signoff's faults check passes) | answered for the first layout fault; the OTA faults in step 6 |
 | DR6 | phase margin below 55 deg with low passives at 125 C | the three crossed corners are in the locked limits and every prims row runs at them | open: the phase-margin rows, steps 4 and 5 |
 | DR7 | the DC-only loop ties OUT to the input | the bench test that the swing figure does not move with the common mode | open: step 5 |
