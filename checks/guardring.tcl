@@ -1,6 +1,6 @@
 # guardring: every guard ring of a built flat cell is closed, and its contacts stand at most
 # ring_pitch apart all round its centre line, corners included; every transistor lies inside
-# a closed, unbroken ring of its body's tap. Read from the saved .mag text, not from the
+# a closed, unbroken ring of its body's tap, and every poly resistor inside a p-tap ring. Read from the saved .mag text, not from the
 # drawing code.
 #
 # In Magic:  GUARDRING_CELLS="a.mag b.mag" magic -dnull -noconsole -rcfile RC checks/guardring.tcl
@@ -12,12 +12,14 @@ namespace eval guardring {
     # Tap and tap-contact types of each ring kind, MV and LV names.
     variable tap  {ptap {mvpsubdiff psubdiff} ntap {mvnsubdiff nsubdiff}}
     variable cont {ptap {mvpsubdiffcont psubdiffcont} ntap {mvnsubdiffcont nsubdiffcont}}
-    # Transistor types and the ring kind of their body.
+    # Transistor types and the ring kind of their body; the p+ and xhigh poly resistors sit
+    # on the substrate in a p-tap ring (the polyres primitive draws one).
     variable body {
         mvnmos ptap mvnnmos ptap mvnmosesd ptap nmos ptap nmoslvt ptap nnmos ptap
         scnmos ptap npd ptap npass ptap nsonos ptap
         mvpmos ntap mvpmosesd ntap pmos ntap pmoslvt ntap pmosmvt ntap pmoshvt ntap
         scpmos ntap scpmoshvt ntap ppu ntap
+        ppolyres ptap xpolyres ptap
     }
     # Devices whose ring this check does not know: refused, never passed.
     variable unknown {varactor mvvaractor varactorhvt sramnvar srampvar}

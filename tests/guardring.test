@@ -255,6 +255,27 @@ test guardring-fet-outside-ring "an NMOS beside a closed ptap ring is UNRINGED" 
     set l [guardring::check_cell [gr_save gr_nmos_beside]]
     list [gr_count $l ok] [gr_count $l UNRINGED]
 } -result {1 1}
+test guardring-res-outside-ring "a poly resistor beside a closed ptap ring is UNRINGED" -body {
+    gr_fresh gr_res_beside
+    hyaprim::draw::rect ppolyres 4 0 4.35 2
+    gr_hand_ring ptap 0 0 2.88 2.88 0.36
+    set l [guardring::check_cell [gr_save gr_res_beside]]
+    list [gr_count $l ok] [lsearch -inline $l "guardring UNRINGED *"]
+} -result {1 {guardring UNRINGED gr_res_beside: ppolyres at (4.000, 0.000) um has no closed ptap ring around it}}
+test guardring-res-in-ntap "a poly resistor inside an ntap ring is UNRINGED" -body {
+    gr_fresh gr_res_ntap
+    hyaprim::draw::rect ppolyres 0.5 0.5 0.85 2
+    gr_ring ntap {-0.5 -0.5 1.5 2.5}
+    set l [guardring::check_cell [gr_save gr_res_ntap]]
+    gr_count $l UNRINGED
+} -result 1
+test guardring-res-in-ptap "a poly resistor inside a ptap ring is ok" -body {
+    gr_fresh gr_res_ptap
+    hyaprim::draw::rect ppolyres 0.5 0.5 0.85 2
+    gr_ring ptap {-0.5 -0.5 1.5 2.5}
+    set l [guardring::check_cell [gr_save gr_res_ptap]]
+    list [llength $l] [guardring::fine $l]
+} -result {1 1}
 
 # Cells the check cannot decide: each is an ERROR or none, and never fine.
 test guardring-missing-file "a missing file is an ERROR" -body {

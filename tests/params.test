@@ -36,7 +36,7 @@ proc expect_refused {prim params key} {
     if {![catch {hyaprim::${prim}::check $full} err]} {
         return "accepted: $params"
     }
-    if {![string match "*$key*" $err]} {
+    if {![string match "*parameter $key*" $err]} {
         return "error does not name $key: $err"
     }
     return ok
@@ -59,6 +59,14 @@ set guardring_cases {
     width  {wide}             {0.2 3}
     net    {1B}               {{B C}}
 }
+set polyres_cases {
+    w          {1p41 {}}           {0.3 1.0 6.0 0.7}
+    l          {4um abc}           {0.5 150 4.201}
+    segments   {four 2.5}          {0 41}
+    dummies    {one}               {3 -1}
+    dummy_net  {1D {D M} {}}       {A B}
+    ring       {yes}               {2 -1}
+}
 
 set mimcap_cases {
     w      {6u {}}            {1.5 31 6.001}
@@ -68,7 +76,8 @@ set mimcap_cases {
     dummy  {yes}              {2}
 }
 
-foreach {prim cases} [list mirror $mirror_cases fetrow $fetrow_cases diffpair $diffpair_cases guardring $guardring_cases mimcap $mimcap_cases] {
+foreach {prim cases} [list mirror $mirror_cases fetrow $fetrow_cases diffpair $diffpair_cases guardring $guardring_cases \
+                          mimcap $mimcap_cases polyres $polyres_cases] {
     foreach {key garbled outside} $cases {
         test params-$prim-$key-missing "$prim refuses a missing $key" -body {
             set full [hyaprim::${prim}::defaults]
@@ -107,7 +116,8 @@ proc cell_layers {} {
     return $l
 }
 foreach {prim bad} {mirror {w 0.1} mirror {pattern 0011 ratios {1 1} mult 2} fetrow {fingers dAdAd}
-                   diffpair {pattern {AABB AABB}} guardring {box {0 0 1}} mimcap {rows 0}} {
+                   diffpair {pattern {AABB AABB}} guardring {box {0 0 1}} mimcap {rows 0}
+                   polyres {w 1.0} polyres {dummy_net A} polyres {ring 0}} {
     test params-draws-nothing-$prim-[lindex $bad 0] "a refused $prim draws nothing" -body {
         cellname create tparams_empty
         load tparams_empty
