@@ -11,7 +11,7 @@ SIGNOFF  ?= signoff
 LIB      := $(wildcard hyaprim/*.tcl)
 STAMP    := build/cells.stamp
 
-.PHONY: all build test unit check-guardrings signoff clean help
+.PHONY: all build test unit check-guardrings signoff gmid clean help
 
 all: build
 
@@ -20,6 +20,7 @@ help:
 	@echo "make unit     the Tcl tests (in Magic's interpreter), closing with 'N passed, N failed'"
 	@echo "make check-guardrings  the guard-ring geometry check on every built cell"
 	@echo "make signoff  signoff run signoff/prims.toml, its time, and signoff/pending"
+	@echo "make gmid     gm/Id tables of the 3.3 V nfet and pfet at tt, ss and ff: build/gmid/CORNER/TYPE_lL.csv"
 	@echo "make test     build, unit, signoff"
 	@echo "make clean    remove build/"
 
@@ -46,6 +47,10 @@ signoff: build
 	echo "signoff run signoff/prims.toml: $$(( $$(date +%s) - start )) s elapsed, exit $$rc"; \
 	echo "--- signoff/pending ---"; cat signoff/pending; \
 	exit $$rc
+
+# gm/Id tables for sizing, at the corners of the locked OTA limits named here.
+gmid:
+	PDK_ROOT=$(PDK_ROOT) $(TCLSH) ota/gmid.tcl build/gmid signoff/ota.limits.toml tt ss ff
 
 test: build unit check-guardrings signoff
 
