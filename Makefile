@@ -11,17 +11,19 @@ SIGNOFF  ?= signoff
 LIB      := $(wildcard hyaprim/*.tcl)
 STAMP    := build/cells.stamp
 
-.PHONY: all build test unit check-guardrings signoff gmid clean help
+.PHONY: all build test unit check-guardrings signoff gmid sizing schematic clean help
 
 all: build
 
 help:
 	@echo "make build    draw every cell of cells/prims.tcl: build/mag/CELL.mag, build/spice/CELL.spice"
 	@echo "make unit     the Tcl tests (in Magic's interpreter), closing with 'N passed, N failed'"
-	@echo "make check-guardrings  the guard-ring geometry check on every built cell"
+	@echo "make check-guardrings  the guard-ring geometry check on every cell built with a ring"
 	@echo "make signoff  signoff run signoff/prims.toml, its time, and signoff/pending"
 	@echo "make gmid     gm/Id tables of the 3.3 V nfet and pfet at tt, ss and ff: build/gmid/CORNER/TYPE_lL.csv"
-	@echo "make test     build, unit, signoff"
+	@echo "make sizing   size the OTA: ota/sizes.tcl, build/spice/hp_ota.spice, figures at every corner"
+	@echo "make schematic  build/spice/hp_ota.spice from the committed ota/sizes.tcl"
+	@echo "make test     build, unit, check-guardrings, sizing, signoff"
 	@echo "make clean    remove build/"
 
 build: $(STAMP)
@@ -52,7 +54,17 @@ signoff: build
 gmid:
 	PDK_ROOT=$(PDK_ROOT) $(TCLSH) ota/gmid.tcl build/gmid signoff/ota.limits.toml tt ss ff
 
-test: build unit check-guardrings signoff
+test: build unit check-guardrings sizing signoff
 
 clean:
 	rm -rf build
+
+# The OTA's sizing (ota/sizing.tcl): gm/Id tables, the lead paper's relations, ota/sizes.tcl,
+# build/spice/hp_ota.spice, and the sized schematic at every corner of the specification.
+SIZING_JOBS ?= $(shell nproc)
+sizing:
+	PDK_ROOT=$(PDK_ROOT) $(TCLSH) ota/sizing.tcl -jobs $(SIZING_JOBS)
+
+# The OTA's schematic from the committed sizes, without re-sizing.
+schematic:
+	$(TCLSH) ota/schematic.tcl ota/sizes.tcl build/spice/hp_ota.spice

@@ -7,10 +7,10 @@
 
 namespace eval geometry {}
 
-# Devices of an .ext file. Returns a list of dicts:
-#   model x y w l gate sub terms   (x, y, w, l in um; terms: the other terminals' nets;
-#   for a capacitor, gate is the top plate's net)
-proc geometry::read_ext {path} {
+# The device lines of an .ext file with the scale they are read at: a list of
+# {lineno line} and the length of one internal unit in um. A missing file, an unparsed scale
+# line, a device before the scale line or no scale line at all is an error.
+proc geometry::ext_lines {path} {
     if {![file readable $path]} {
         error "geometry: cannot read $path"
     }
@@ -18,7 +18,7 @@ proc geometry::read_ext {path} {
     set text [read $fh]
     close $fh
     set unit ""
-    set devs {}
+    set lines {}
     set n 0
     foreach line [split $text \n] {
         incr n
@@ -34,6 +34,22 @@ proc geometry::read_ext {path} {
         if {$unit eq ""} {
             error "geometry: $path line $n: device before any scale line"
         }
+        lappend lines [list $n $line]
+    }
+    if {$unit eq ""} {
+        error "geometry: $path has no scale line"
+    }
+    return [list $lines $unit]
+}
+
+# Devices of an .ext file. Returns a list of dicts:
+#   model x y w l gate sub terms   (x, y, w, l in um; terms: the other terminals' nets;
+#   for a capacitor, gate is the top plate's net)
+proc geometry::read_ext {path} {
+    lassign [ext_lines $path] lines unit
+    set devs {}
+    foreach nl $lines {
+        lassign $nl n line
         if {[catch {llength $line} len] || $len < 12} {
             error "geometry: $path line $n: device line unparsed: $line"
         }
@@ -74,9 +90,6 @@ proc geometry::read_ext {path} {
             x [expr {$x1 * $unit}] y [expr {$y1 * $unit}] \
             w [expr {[dict get $params w] * $unit}] l [expr {[dict get $params l] * $unit}] \
             gate [lindex $nodes 0] sub $sub terms [lrange $nodes 1 end]]
-    }
-    if {$unit eq ""} {
-        error "geometry: $path has no scale line"
     }
     if {![llength $devs]} {
         error "geometry: $path holds no device"
@@ -160,28 +173,10 @@ proc geometry::centroid_ok {br ref tol} {
 # width of the terminal edges, the mean of the two; terms: the two end nets). Any other
 # device, or a line it cannot read, is an error.
 proc geometry::read_res {path} {
-    if {![file readable $path]} {
-        error "geometry: cannot read $path"
-    }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    set unit ""
+    lassign [ext_lines $path] lines unit
     set devs {}
-    set n 0
-    foreach line [split $text \n] {
-        incr n
-        if {[string match "scale *" $line]} {
-            if {[catch {lassign $line - r c lscale}] || ![string is double -strict $lscale] || $lscale <= 0} {
-                error "geometry: $path line $n: scale line unparsed: $line"
-            }
-            set unit [expr {$lscale * 1e-8}]
-            continue
-        }
-        if {![string match "device *" $line]} continue
-        if {$unit eq ""} {
-            error "geometry: $path line $n: device before any scale line"
-        }
+    foreach nl $lines {
+        lassign $nl n line
         if {[catch {llength $line} len] || $len < 8} {
             error "geometry: $path line $n: device line unparsed: $line"
         }
@@ -221,9 +216,6 @@ proc geometry::read_res {path} {
             x [expr {$x1 * $unit}] y [expr {$y1 * $unit}] \
             l [expr {[dict get $params l] * $unit}] w [expr {$edge / 2.0 * $unit}] \
             sub $sub terms $terms]
-    }
-    if {$unit eq ""} {
-        error "geometry: $path has no scale line"
     }
     if {![llength $devs]} {
         error "geometry: $path holds no resistor"

@@ -10,7 +10,8 @@ three cells), n-tap and p-tap guard rings (`guardring`), the interdigitated curr
 (`mirror`, four sizes), the common-centroid differential pair (`diffpair`, three sizes), the
 MiM capacitor array (`mimcap`, three sizes) and the p+ poly resistor with dummies (`polyres`,
 three sizes), every device cell in its own guard ring (`cells/prims.tcl`; figures in
-`docs/prims.md`). Everything not built or not met
+`docs/prims.md`). The two-stage Miller OTA is sized (`ota/`, `make sizing`; figures at 18
+corners in `docs/sizing.md`); its layout and sign-off are not built yet. Everything not built or not met
 yet stands in `signoff/pending`, which `make test` prints whole.
 
 ## Commands
@@ -18,9 +19,9 @@ yet stands in `signoff/pending`, which `make test` prints whole.
 1. `make` builds every layout and netlist from source: `build/mag/CELL.mag`,
    `build/spice/CELL.spice` for each cell in `cells/prims.tcl`.
 2. `make test` runs every test and every sign-off: the Tcl tests (tcltest, in Magic's
-   interpreter, closing with `N passed, N failed`), the guard-ring check on every built
-   cell (`make check-guardrings`), then `signoff run signoff/prims.toml` whole, its elapsed
-   time, and `signoff/pending`.
+   interpreter, closing with `N passed, N failed`), the guard-ring check on every cell built
+   with a ring (`make check-guardrings`), the OTA's sizing at every corner (`make sizing`),
+   then `signoff run signoff/prims.toml` whole, its elapsed time, and `signoff/pending`.
 
 `make help` lists the other targets. CI runs `bash .ci/run`, which checks the tools below
 and runs `make test`.
@@ -31,7 +32,8 @@ and runs `make test`.
 |---|---|
 | `signoff` | the project's sign-off: DRC (KLayout and Magic), LVS (Magic, netgen), extraction, the benches over 18 corners and mismatch. Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`, `FAIL` or `ERROR` is not. |
 | Magic 8.3 | drawing (`magic -dnull -noconsole` with the kit's `sky130A.magicrc`), the tests' extraction |
-| ngspice 45 | benches; the bench test's hand-calculation runs |
+| ngspice 45 | benches; the sizing script; the tests' hand-calculation runs |
+| tclsh 8.6 | the sizing script (`make sizing`) |
 | netgen, KLayout | run by `signoff` |
 | sky130A under `$PDK_ROOT` (default `/opt/pdk`) | models, Magic technology, DRC decks |
 | GNU make, bash | the steps |
@@ -42,6 +44,7 @@ and runs `make test`.
 |---|---|
 | `hyaprim/` | the Tcl package: `rules.tcl` (every drawn value with its rule name), `check.tcl`, `draw.tcl`, `netlist.tcl`, `route.tcl`, `guardring.tcl`, `fetrow.tcl`, `mirror.tcl`, `diffpair.tcl`, `mimcap.tcl`, `polyres.tcl`, `build.tcl` (`hyaprim::build`) |
 | `cells/prims.tcl` | the cells that are signed off, with their parameters |
+| `ota/` | the OTA's sizing: `sizing.tcl` (the script), `targets.tcl`, `relations.tcl` (the lead paper's relations), `schematic.tcl`, `evaluate.tcl` (its benches), `window.tcl` (the 6 dB window search), `gmid.tcl`, `corners.tcl`, `spice.tcl`, `kit.tcl`, `limits.tcl`; `sizes.tcl`, generated, the one source of sizes |
 | `benches/` | ngspice decks that signoff runs |
 | `checks/geometry.tcl` | reads Magic's extraction of a built cell: fingers, widths, centroids; a resistor's segments and their series chain |
 | `checks/guardring.tcl` | the guard-ring check: each ring closed, contacts at no more than the drawn pitch on every side, every transistor inside a ring of its body's type and every poly resistor inside a p-tap ring; prints `guardring ok` or `guardring BROKEN` a ring, exits non-zero on any fault |

@@ -2,19 +2,19 @@
 
 One row for each finding of the design review of the plan (DR1 to DR12): the test or run in
 this project that answers it, or "open" with the step of the plan (the architecture, section 9)
-that will. State as of the MiM array and the poly resistor (issue 4).
+that will. State as of the OTA's sizing (issue 5).
 
 | # | finding | answered by | state |
 |---|---|---|---|
-| DR1 | output swing missed by the first cut at every corner | the sizing run at 18 corners and the swing bench on the schematic | open: step 4 (sizing), step 5 (swing bench) |
+| DR1 | output swing missed by the first cut at every corner | `make sizing` (ota/sizing.tcl): the sized schematic holds OUT at each level with the bench servo and finds the 6 dB window (ota/window.tcl, tests/window.test) at 18 corners: swing_low 0.305 V worst (fs_hot), swing_high 3.070 V worst (ss_hot), gain 67.8 dB or more; a short second stage with the gain carried by a cascoded first-stage load; attempts in docs/sizing.md, section 5 | answered on the schematic; the swing bench on the extracted layout in step 5 |
 | DR2 | the primitives' sign-off can never pass (no [[spec]] row; pending rows with nothing under them) | `signoff/prims.toml` has the mirror bench `benches/prim_mirror.sp` and binding ratio-error rows at 18 corners; the pending copy holds no prims row under which nothing fails; `benches/prim_diffpair.sp` has the pair's offset rows at 18 corners; `benches/prim_polyres.sp` has the resistors' error rows against the kit's model chain at 18 corners; `benches/prim_mimcap.sp` has the MiM arrays' rows against the kit model at 18 corners; `make signoff` in CI ends `SIGNOFF PASS prims` | answered for every primitive |
 | DR3 | a device primitive has a port B and no tap | every mirror and pair cell is drawn in a closed guard ring (`ring 1`) carrying B on its metal1, every single-row cell and every poly resistor in a ring carrying its body port; `make check-guardrings` finds each ring closed with contacts at the drawn pitch, each transistor inside a ring of its body's type and each poly resistor inside a p-tap ring (tests/guardring.test, guardring-res-*); signoff's lvs and pex pass on all sixteen cells | answered for every device primitive; the MiM array has no device in the substrate and no ring |
 | DR4 | dummies tied to the rail short the row ends | `fetrow check` gives a dummy one net on gate, source and drain and refuses it beside another net (tests/dummies.test: dummy-beside-drain, dummy-tied-elsewhere, dummy-right-end-elsewhere); mirror rows end on the source (mirror-rows-end-on-source); the extracted dummies have every terminal on S (tests/geometry.test, CELL-branches); lvs passes; the pair's dummies take TAIL and a dummy tied to the rail is refused (tests/diffpair.test); a resistor's dummies stand on poly of their own with both heads on dummy_net, and the extracted dummies have both ends there (tests/polyres.test, polyres-CELL-segments) | answered for the mirror, the pair and the poly resistor |
 | DR5 | layout fault patches never reach the built layout | the Makefile uses relative paths and `make build` remakes every layout from the Tcl sources; the fault `guardring_tap_row` in `signoff/prims.toml` patches `hyaprim/guardring.tcl`, rebuilds and is caught by `make check-guardrings` (signoff's faults check passes) | answered for the first layout fault; the OTA faults in step 6 |
-| DR6 | phase margin below 55 deg with low passives at 125 C | the three crossed corners are in the locked limits and every prims row runs at them | open: the phase-margin rows, steps 4 and 5 |
+| DR6 | phase margin below 55 deg with low passives at 125 C | the three crossed corners are in the locked limits; `make sizing` runs every one (ota/corners.tcl writes the crossed passives; tests/corners.test reads them low and high): open-loop phase margin 77.9 deg at ss_hot_rclow, the worst, with the unwrapped phase swept to 10 GHz | answered on the schematic; the loop-probe bench in step 5 |
 | DR7 | the DC-only loop ties OUT to the input | the bench test that the swing figure does not move with the common mode | open: step 5 |
 | DR8 | Cc opened is not caught, or its run crashes | `rshunt=1e12` is in `[spice] options` of `signoff/prims.toml`; the bench test with Cc removed | open: step 5 (bench test), step 6 (fault) |
 | DR9 | the OTA sign-off overruns its time | `make signoff` prints the elapsed time of each configuration (prims: see the closing note of issue 2) | open for the OTA: step 5 |
-| DR10 | the THD bench drives the input above the pair's range | the thd bench at 18 corners; sizing checks M5 at the highest bench input | open: steps 4 and 5 |
+| DR10 | the THD bench drives the input above the pair's range | `make sizing` finds where the tail leaves saturation in the follower at 18 corners: 1.947 V (sf_cold) to 2.336 V; 2.2 V is out of reach at 13 corners for this 3.3 V PMOS pair (three attempts and the analysis in docs/sizing.md, section 5) | open: listed in signoff/pending (stretch rows thd, icmr_high) with the best figure |
 | DR11 | a committed datasheet can never equal a fresh build | the datasheet comparison in `make test` | open: step 7 |
 | DR12 | plan steps larger than three-hour issues | the issues: one step or less each (issues 2 to 5 take steps 1 to 4) | answered |
