@@ -148,8 +148,14 @@ test sizing-schematic-missing "sizes without Rz are refused" -body {
     list [catch {schematic::netlist [dict remove [dict get $szr sizes] RZ]} err] [string match "*no RZ*" $err]
 } -result {1 1}
 
+# The sized schematic at tt, evaluated once for the tests below.
+set szf [evaluate::corner $sztt [schematic::netlist [dict get $szr sizes]] $t [file join $szdir corners]]
+set szctx [dict create dir [file join $szdir second] header [corners::header $sztt include] \
+    netlist [schematic::netlist [dict get $szr sizes]] targets $t cache {} runs 0 cc 0]
+file delete -force [file join $szdir second]
+
 test sizing-predictions-tt "gain (as a ratio), GBW, slew and supply current of the relations within 25 % of ngspice at tt" -body {
-    set f [evaluate::corner $sztt [schematic::netlist [dict get $szr sizes]] $t [file join $szdir corners]]
+    set f $szf
     set p [dict get $szr predict]
     set sr [expr {min([dict get $f sr_rise_vus], [dict get $f sr_fall_vus])}]
     set out {}
@@ -161,3 +167,63 @@ test sizing-predictions-tt "gain (as a ratio), GBW, slew and supply current of t
     }
     set out
 } -match glob -result {{gain 1 *} {gbw_mhz 1 *} {slew_vus 1 *} {idd_ua 1 *}}
+
+# Second simulations: the same figures by other benches.
+# INP's DC level that holds OUT at VT, from the servo bench's operating point.
+proc sz_inp_at {vt} {
+    set b [evaluate::servo $::szctx]
+    append b ".control\nalterparam vt=$vt\nreset\nop\nlet vi = v(inp)\nprint vi\necho \"vinp = \$&vi\"\n.endc\n.end\n"
+    set out [spice::run [file join $::szdir second inp_[string map {. p} $vt]] inp "* inp level\n[evaluate::top $::szctx]$b"]
+    return [spice::figure [spice::figures $out] vinp]
+}
+# The open loop with INP as a plain source (no servo): DC level V0, AC 1.
+proc sz_plain {name v0 control} {
+    set b "X1 vdd 0 inp inn out ibias hp_ota\nVinn inn 0 [dict get $::t cm]\nVinp inp 0 DC $v0 AC 1\n.control\n$control\n.endc\n.end\n"
+    set out [spice::run [file join $::szdir second $name] $name "* plain open loop\n[evaluate::top $::szctx]$b"]
+    return [spice::figures $out]
+}
+
+test sizing-gain-dc-slope "the servo bench's DC gain at 1.65 V and at the swing's low edge equals dVout/dVinp of a DC sweep within 10 %" -body {
+    set out {}
+    foreach vt [list 1.65 [format %.4f [dict get $szf out_low_v]]] {
+        set v0 [sz_inp_at $vt]
+        set f [sz_plain dc_[string map {. p} $vt] $v0 [format {dc Vinp %.9f %.9f 1e-7
+let d = deriv(v(out))
+meas dc slope find d when v(out)=%s} [expr {$v0 - 2e-4}] [expr {$v0 + 2e-4}] $vt]]
+        set servo [lindex [evaluate::gains $::szctx g_[string map {. p} $vt] vt [list $vt]] 0]
+        set slope [expr {20 * log10(abs([spice::figure $f slope]))}]
+        lappend out [list $vt [sizing::agree [expr {pow(10, $servo / 20.0)}] [expr {pow(10, $slope / 20.0)}] 0.10] [format "%.2f/%.2f dB" $servo $slope]]
+    }
+    set out
+} -match glob -result {{1.65 1 *} {* 1 *}}
+
+test sizing-pm-second-bench "the phase margin and unity-gain frequency read with INP a plain source equal the servo bench's" -body {
+    set v0 [sz_inp_at 1.65]
+    set f [sz_plain ac $v0 {ac dec 20 1 10e9
+let gg = db(v(out)/v(inp))
+let ph = 180/pi*cph(v(out)/v(inp))
+meas ac ugf when gg=0
+meas ac phu find ph at=ugf
+let pm = 180 + phu
+echo "pm_deg = $&pm"}]
+    set pm [spice::figure $f pm_deg]
+    set ugf [expr {[spice::figure $f ugf] / 1e6}]
+    list [expr {abs($pm - [dict get $szf pm_deg]) < 2.0}] [sizing::agree $ugf [dict get $szf gbw_mhz] 0.05] \
+        [format "pm %.1f/%.1f deg, ugf %.2f/%.2f MHz" $pm [dict get $szf pm_deg] $ugf [dict get $szf gbw_mhz]]
+} -match glob -result {1 1 *}
+
+test sizing-input-top-hand "the tail's saturation edge at tt is VDD - VSG1 - Vdsat5 from the tables within 0.1 V" -body {
+    set l [dict get $szr lines]
+    set sat5 [lsearch -inline -index 1 $l sat_M5]
+    # sat_M5: VSD5 = VDD - 2.2 - VSG1 against Vdsat5, so the edge is at 2.2 - (Vdsat5 - VSD5).
+    set hand [expr {[dict get $t cm_top] - ([dict get $sat5 limit] - [dict get $sat5 value])}]
+    set sim [dict get $szf cm_sat5_v]
+    list [expr {abs($sim - $hand) < 0.1}] [format "sim %.3f V, hand %.3f V" $sim $hand]
+} -match glob -result {1 *}
+
+test sizing-tail10-recheck "at the reported level the follower's tail current is 90 % of its value at 1.0 V" -body {
+    set b "X1 vdd 0 inp out out ibias hp_ota\nVin inp 0 [dict get $t cm]\n.control\nop\nlet i0 = abs(@m.x1.xm5.msky130_fd_pr__pfet_g5v0d10v5\[id\])\nset i0v = \"\$&i0\"\nalter Vin dc=[dict get $szf cm_tail10_v]\nop\nlet i1 = abs(@m.x1.xm5.msky130_fd_pr__pfet_g5v0d10v5\[id\])\nlet r = i1/\$i0v\necho \"ratio = \$&r\"\n.endc\n.end\n"
+    set out [spice::run [file join $szdir second tail10] tail10 "* tail check\n[evaluate::top $szctx]$b"]
+    set r [spice::figure [spice::figures $out] ratio]
+    list [expr {abs($r - 0.9) < 0.01}] [format %.4f $r]
+} -match glob -result {1 *}

@@ -104,6 +104,15 @@ limits. Mismatch (the mc_* rows) is not run by the sizing step; it runs with the
 The gain is predicted at each device's own VDS (tables at VSD2 = 1.29 V and VDS4 = 0.15 V):
 from the 1.65 V tables alone it read 74.73 dB (ratio 1.34), which the 25 % test would refuse.
 
+Second simulations of the script's own figures (tests/sizing.test, at tt):
+
+| figure | script | second simulation | result |
+|---|---|---|---|
+| DC gain at OUT 1.65 V / at the low edge 0.290 V | 72.16 / 66.47 dB (servo, AC at 1 mHz) | dVout/dVinp of a DC sweep, no servo: 72.16 / 66.47 dB | within 10 % |
+| phase margin, unity-gain frequency | 87.9 deg, 19.21 MHz | INP a plain source at the servo's DC level: 87.9 deg, 19.21 MHz | within 2 deg, 5 % |
+| input range's top (tail saturation edge) | 2.121 V | hand: VDD - VSG1 - Vdsat5 from the tt tables, 2.085 V | within 0.1 V |
+| tail -10 % level | 1.394 V | operating point there: 0.9000 of the tail current at 1.0 V | within 0.01 |
+
 ## 5. Attempts
 
 Swing (the principal risk, DR1); each row all 18 corners, worst corner given:
