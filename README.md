@@ -9,7 +9,7 @@ parameter checks, `route` wires and via stacks from li to metal4), the finger ro
 three cells), n-tap and p-tap guard rings (`guardring`), the interdigitated current mirror
 (`mirror`, four sizes), the common-centroid differential pair (`diffpair`, three sizes), the
 MiM capacitor array (`mimcap`, three sizes) and the p+ poly resistor with dummies (`polyres`,
-three sizes), every device cell in its own guard ring (`cells/prims.tcl`; figures in
+three sizes), every transistor and resistor cell in its own guard ring (`cells/prims.tcl`; figures in
 `docs/prims.md`). The two-stage Miller OTA is sized (`ota/`, `make sizing`; figures at 18
 corners in `docs/sizing.md`); its layout and sign-off are not built yet. Everything not built or not met
 yet stands in `signoff/pending`, which `make test` prints whole.
