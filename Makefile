@@ -59,7 +59,8 @@ test: build unit check-guardrings sizing signoff
 clean:
 	rm -rf build
 
-# The OTA's sizing (ota/sizing.tcl): gm/Id tables, the lead paper's relations, ota/sizes.tcl,
+# The OTA's sizing (ota/sizing.tcl): gm/Id tables, the relations of "Design of Operational
+# Transconductance Amplifier Using 0.35 um Technology", section III, ota/sizes.tcl,
 # build/spice/hp_ota.spice, and the sized schematic at every corner of the specification.
 SIZING_JOBS ?= $(shell nproc)
 sizing:

@@ -133,6 +133,9 @@ proc hyaprim::fetrow::pitch {l} {
 #   xstubs (x extent of the stubs, for joining columns beyond).
 proc hyaprim::fetrow::row {params} {
     set p [check $params]
+    if {[dict get $p ring] eq "1"} {
+        error "fetrow: parameter ring = 1: a ring is drawn round whole rows by fetrow::stack (or draw), not by row"
+    }
     dict with p {}
     set R hyaprim::rule
     set sdw [sd_width]
@@ -266,7 +269,7 @@ proc hyaprim::fetrow::row {params} {
     foreach t [dict values $gtracks] { lappend shapes $t }
     foreach t [dict values $sdtracks] { lappend shapes $t }
 
-    # Body contact: a tap strip above the gate tracks, or a guard ring around the row.
+    # Body contact: a tap strip above the gate tracks (ring 0); none for ring none.
     set tapm1 ""
     if {$ring eq "0"} {
         set tapm1 [tap_strip $p [lindex [dict values $gy] end] $xend]
@@ -280,13 +283,6 @@ proc hyaprim::fetrow::row {params} {
         if {$ring eq "0"} { lappend wboxes [lindex $shapes end] }
         set wb [hyaprim::draw::grown [hyaprim::draw::bbox $wboxes] $e]
         lappend shapes [hyaprim::draw::rect nwell {*}$wb]
-    }
-    if {$ring eq "1"} {
-        set gr [hyaprim::guardring::draw [dict create kind [expr {$type eq "n" ? "ptap" : "ntap"}] \
-            box [hyaprim::draw::grown [hyaprim::draw::bbox $shapes] [$R ring_gap]] \
-            width [$R ring_w] net $body]]
-        set tapm1 [lindex [dict get $gr ports] 0 2]
-        lappend shapes [dict get $gr bbox]
     }
 
     set xs {}

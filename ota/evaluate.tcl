@@ -17,17 +17,15 @@
 #          edge to find.
 #   fol    unity-gain follower: supply current with the input at 1.65 V; 0.5 V to 1.5 V step
 #          and back, 10 to 90 % slew both ways
-# The servo's L and C: 1e6 H and 1 F for the DC gain at 1 mHz, 1e3 H and 1e-3 F for the sweep
-# to 10 GHz (1e6 H with 1 F left that sweep noisy at the hot corners: a 2 MHz crossing read at
-# tt_hot where 1e3 H with 1e-3 F reads 16 MHz; at 1 mHz, 1e3 H with 1e-3 F lets the servo, not
-# the AC source, set INP, and the gain read 2.65 V to 2.77 V dipped and came back).
+# The servo's L and C: 1e6 H and 1 F for the DC gain at 1 mHz, so that the AC source and not
+# the servo sets INP there; 1e3 H and 1e-3 F for the sweep to 10 GHz (1e6 H with 1 F left that
+# sweep noisy at the hot corners: a 2 MHz crossing read at tt_hot where 1e3 H with 1e-3 F
+# reads 16 MHz). The gain read either way is V(OUT)/V(INP), the OTA's own, whatever drives INP.
 
 namespace eval evaluate {
     variable scan_points 27
     variable out_lo 0.1
     variable out_hi 3.2
-    variable cm_lo 0.0
-    variable cm_hi 3.0
 }
 
 proc evaluate::top {ctx} {
@@ -175,7 +173,7 @@ meas dc cm_sat5_v when sat5=0 fall=1
 
 # Every figure of one corner: a dict.
 proc evaluate::corner {corner netlist targets dir} {
-    variable out_lo; variable out_hi; variable cm_lo; variable cm_hi
+    variable out_lo; variable out_hi
     set name [dict get $corner name]
     set ctxname ::evaluate::ctx_$name
     upvar #0 $ctxname ctx
@@ -198,6 +196,6 @@ proc evaluate::corner {corner netlist targets dir} {
         out_low_closed [dict get $w low_closed] out_high_closed [dict get $w high_closed] \
         peak_db [dict get $w peak_db] peak_v [dict get $w peak_v] \
         cm_sat5_v [spice::figure $ft cm_sat5_v] cm_tail10_v [spice::figure $ft cm_tail10_v] \
-        runs [expr {[dict get $ctx runs] + 7}]]
+        runs [expr {[dict get $ctx runs] + 5}]]
     return $out
 }

@@ -1,5 +1,6 @@
-# relations: the lead paper's relations for the two-stage Miller OTA (the lead paper, section
-# III), with the cascoded load and its bias that this design adds, as code. From the targets
+# relations: the relations for the two-stage Miller OTA of "Design of Operational
+# Transconductance Amplifier Using 0.35 um Technology" (Soni and Dhavse, 2011; the lead paper),
+# section III, with the cascoded load and its bias that this design adds, as code. From the targets
 # (targets.tcl) and the gm/Id tables of the corner sized at (gmid.tcl), `relations::size`
 # returns every device's size and the list of relations with their values and margins.
 #
@@ -33,7 +34,7 @@ proc relations::fingers {wt w {step 1}} {
 }
 
 # One relation line: name, value, unit, the limit it is held to ("" for none) and the margin
-# (positive when met; relative for min/max kinds), and the formula.
+# (in the value's unit, positive when met; for eq, minus the difference), and the formula.
 proc relations::line {name value unit kind limit formula} {
     switch -- $kind {
         min  { set margin [expr {$value - $limit}] }

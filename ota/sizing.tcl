@@ -1,4 +1,5 @@
-# sizing: the two-stage Miller OTA hp_ota sized by the lead paper's relations and held to the
+# sizing: the two-stage Miller OTA hp_ota sized by the relations of "Design of Operational
+# Transconductance Amplifier Using 0.35 um Technology" (the lead paper), section III, and held to the
 # specification's own tests on the schematic at every corner (hyaprim: architecture, section 4).
 #
 #   tclsh ota/sizing.tcl            (make sizing)
@@ -137,7 +138,10 @@ proc sizing::main {argv} {
                 dict set over $sk $sv
             }
             -jobs { if {![string is integer -strict $v] || $v < 1} { error "sizing: -jobs '$v'" }; set jobs $v }
-            -only { set only [split $v ,] }
+            -only {
+                set only [split $v ,]
+                if {![llength $only]} { error "sizing: -only names no corner" }
+            }
             default { error "sizing: unknown option '$k' (-jobs N, -only C1,C2, -set KEY=VALUE, -sizes FILE, -dir DIR, -corner NAME)" }
         }
     }
@@ -147,6 +151,11 @@ proc sizing::main {argv} {
     set t [targets::check [dict merge [targets::defaults] $over]]
     set lim [limits::read $limits_file]
     set all [corners::read $limits_file]
+    set names {}
+    foreach c $all { if {$only eq "" || [dict get $c name] in $only} { lappend names [dict get $c name] } }
+    foreach n $only {
+        if {$n ni $names} { error "sizing: -only: $limits_file has no corner '$n'" }
+    }
 
     # 2. gm/Id tables.
     set lengths [lsort -real -unique [list {*}$gmid::lengths [dict get $t l_pair] [dict get $t l_load] \
@@ -191,8 +200,6 @@ proc sizing::main {argv} {
     dict for {k v} $s { if {[llength $v] > 1} { puts "   [format %-4s $k] $v" } }
 
     # 5. Corners.
-    set names {}
-    foreach c $all { if {$only eq "" || [dict get $c name] in $only} { lappend names [dict get $c name] } }
     puts "\n4. Corners: [llength $names], $jobs at a time"
     set figs [all_corners $names $jobs $sizes_file]
     set fh [open [file join $out_dir figures.tcl] w]
@@ -202,6 +209,38 @@ proc sizing::main {argv} {
 
     # 6. Table with margins.
     report $figs $lim $t [dict get $r predict]
+}
+
+# Margin of V against a limit: KIND min (V - LIMIT) or max (LIMIT - V); negative is a miss.
+proc sizing::margin {kind limit v} {
+    foreach x [list $limit $v] {
+        if {![string is double -strict $x]} { error "sizing::margin: '$x' is not a number" }
+    }
+    switch -- $kind {
+        min { return [expr {$v - $limit}] }
+        max { return [expr {$limit - $v}] }
+        default { error "sizing::margin: kind '$kind' is not min or max" }
+    }
+}
+
+# The worst corner of each column: FIGS is corner -> figures, COLS a list of {row figure
+# kind limit}. Returns row -> {corner margin value}, the least margin; on a tie, the first
+# corner given. A corner without a column's figure is an error.
+proc sizing::worst {figs cols} {
+    if {![dict size $figs]} { error "sizing::worst: no corner" }
+    set worst {}
+    dict for {n f} $figs {
+        foreach c $cols {
+            lassign $c row fig kind lim_v
+            if {![dict exists $f $fig]} { error "sizing::worst: corner $n has no $fig" }
+            set v [dict get $f $fig]
+            set m [margin $kind $lim_v $v]
+            if {![dict exists $worst $row] || $m < [lindex [dict get $worst $row] 1]} {
+                dict set worst $row [list $n $m $v]
+            }
+        }
+    }
+    return $worst
 }
 
 proc sizing::report {figs lim t predict} {
@@ -217,17 +256,14 @@ proc sizing::report {figs lim t predict} {
     set md {}
     lappend md "| corner | [join [lmap c $cols {lindex $c 0}] { | }] | tail -10 % at, V |"
     lappend md "|[string repeat ---| [expr {[llength $cols] + 2}]]"
-    set worst {}
+    set worst [worst $figs $cols]
     set misses {}
     dict for {n f} $figs {
         set cells {}
         foreach c $cols {
             lassign $c row fig kind lim_v
             set v [dict get $f $fig]
-            set m [expr {$kind eq "min" ? $v - $lim_v : $lim_v - $v}]
-            if {![dict exists $worst $row] || $m < [lindex [dict get $worst $row] 1]} {
-                dict set worst $row [list $n $m $v]
-            }
+            set m [margin $kind $lim_v $v]
             set mark [expr {$m < 0 ? " MISS" : ""}]
             if {$m < 0} { lappend misses "$row at $n: [fmt $v] against $kind [fmt $lim_v]" }
             lappend cells "[fmt $v]$mark"

@@ -131,7 +131,7 @@ test polyres-read-missing "a missing .ext file fails" -body {
 } -result {1 1}
 test polyres-read-garbled "a garbled terminal length fails, naming the line" -body {
     list [catch {geometry::read_res [file join $prcases ext_res_garbled.ext]} err] \
-        [string match "*ext_res_garbled.ext line 8: terminal length 'seventy' unparsed" $err]
+        [string match "*ext_res_garbled.ext line 9: terminal length 'seventy' unparsed" $err]
 } -result {1 1}
 test polyres-read-no-scale "an .ext without its scale line fails" -body {
     list [catch {geometry::read_res [file join $prcases ext_res_noscale.ext]} err] [string match "*scale*" $err]

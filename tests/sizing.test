@@ -227,3 +227,34 @@ test sizing-tail10-recheck "at the reported level the follower's tail current is
     set r [spice::figure [spice::figures $out] ratio]
     list [expr {abs($r - 0.9) < 0.01}] [format %.4f $r]
 } -match glob -result {1 *}
+
+# The report's worst corner and margins.
+set szcols {{gain gain_db min 60} {swing_low out_low_v max 0.4}}
+proc sz_worst_fmt {w} {
+    lmap {row v} $w { list $row [lindex $v 0] [format %.3f [lindex $v 1]] [lindex $v 2] }
+}
+test sizing-worst-order-1 "the worst corner is picked, the worse one given last" -body {
+    sz_worst_fmt [sizing::worst [dict create a {gain_db 70 out_low_v 0.30} b {gain_db 65 out_low_v 0.35}] $::szcols]
+} -result {{gain b 5.000 65} {swing_low b 0.050 0.35}}
+test sizing-worst-order-2 "the worst corner is picked, the worse one given first" -body {
+    sz_worst_fmt [sizing::worst [dict create b {gain_db 65 out_low_v 0.35} a {gain_db 70 out_low_v 0.30}] $::szcols]
+} -result {{gain b 5.000 65} {swing_low b 0.050 0.35}}
+test sizing-worst-split "each row picks its own worst corner" -body {
+    set w [sizing::worst [dict create a {gain_db 61 out_low_v 0.30} b {gain_db 65 out_low_v 0.39}] $::szcols]
+    list [lindex [dict get $w gain] 0] [lindex [dict get $w swing_low] 0]
+} -result {a b}
+test sizing-margin-at-limit "a figure at its limit has margin 0, just past it a negative one" -body {
+    list [sizing::margin min 60 60] [expr {[sizing::margin min 60 59.99] < 0}] \
+         [sizing::margin max 0.4 0.4] [expr {[sizing::margin max 0.4 0.401] < 0}]
+} -result {0 1 0.0 1}
+test sizing-worst-missing "a corner without a figure fails, naming it" -body {
+    list [catch {sizing::worst [dict create a {gain_db 70}] $::szcols} err] [string match "*corner a has no out_low_v*" $err]
+} -result {1 1}
+test sizing-worst-garbled "a garbled figure or an empty set of corners fails" -body {
+    list [catch {sizing::worst [dict create a {gain_db 7O out_low_v 0.3}] $::szcols}] [catch {sizing::worst {} $::szcols}] \
+         [catch {sizing::margin mid 1 1}]
+} -result {1 1 1}
+test sizing-only-unknown-corner "-only naming a corner the specification lacks is refused before any run" -body {
+    list [catch {exec [info nameofexecutable] [file join $::hp_root ota sizing.tcl] -only nokit_corner -sizes [file join $::szdir only.tcl] -dir [file join $::szdir only]} err] \
+        [string match "*has no corner 'nokit_corner'*" $err]
+} -result {1 1}

@@ -44,7 +44,7 @@ and runs `make test`.
 |---|---|
 | `hyaprim/` | the Tcl package: `rules.tcl` (every drawn value with its rule name), `check.tcl`, `draw.tcl`, `netlist.tcl`, `route.tcl`, `guardring.tcl`, `fetrow.tcl`, `mirror.tcl`, `diffpair.tcl`, `mimcap.tcl`, `polyres.tcl`, `build.tcl` (`hyaprim::build`) |
 | `cells/prims.tcl` | the cells that are signed off, with their parameters |
-| `ota/` | the OTA's sizing: `sizing.tcl` (the script), `targets.tcl`, `relations.tcl` (the lead paper's relations), `schematic.tcl`, `evaluate.tcl` (its benches), `window.tcl` (the 6 dB window search), `gmid.tcl`, `corners.tcl`, `spice.tcl`, `kit.tcl`, `limits.tcl`; `sizes.tcl`, generated, the one source of sizes |
+| `ota/` | the OTA's sizing: `sizing.tcl` (the script), `targets.tcl`, `relations.tcl` (the relations of "Design of Operational Transconductance Amplifier Using 0.35 um Technology", section III), `schematic.tcl`, `evaluate.tcl` (its benches), `window.tcl` (the 6 dB window search), `gmid.tcl`, `corners.tcl`, `spice.tcl`, `kit.tcl`, `limits.tcl`; `sizes.tcl`, generated, the one source of sizes |
 | `benches/` | ngspice decks that signoff runs |
 | `checks/geometry.tcl` | reads Magic's extraction of a built cell: fingers, widths, centroids; a resistor's segments and their series chain |
 | `checks/guardring.tcl` | the guard-ring check: each ring closed, contacts at no more than the drawn pitch on every side, every transistor inside a ring of its body's type and every poly resistor inside a p-tap ring; prints `guardring ok` or `guardring BROKEN` a ring, exits non-zero on any fault |

@@ -8,7 +8,9 @@ adopted one), each over all 18 corners of the specification. Wall time 46 s on 8
 
 ## 1. Circuit
 
-The lead paper's two-stage Miller OTA, with a cascoded first-stage load and its bias branch:
+The two-stage Miller OTA of "Design of Operational Transconductance Amplifier Using 0.35 um
+Technology" (Soni and Dhavse, 2011), section III, with a cascoded first-stage load and its
+bias branch:
 
 | device | role | size (w/l um x fingers) |
 |---|---|---|
@@ -22,7 +24,7 @@ The lead paper's two-stage Miller OTA, with a cascoded first-stage load and its 
 
 Why the cascoded load and a short second stage: the output window is set by the second
 stage's output conductance, gds6 + gds7, against its own minimum. A long M6 and M7 give the gain
-but a conductance that rises steeply toward either rail (the design review, DR1 probe: 4.4 to
+but a conductance that rises steeply toward either rail ("Design review of the plan", finding DR1 and its probe: 4.4 to
 6.5 dB down at 0.4 and 2.9 V with 1 um); short ones (M6 at 0.5 um, M7 at 0.6 um) keep it flat
 and give about 25 dB (A2 = 24.9 at tt). The first stage carries the rest: the cascodes lift the load's output
 resistance far above the pair's, so A1 is about gm2 / gds2 (163, 44 dB at tt), independent of OUT. VDS of
