@@ -22,7 +22,7 @@ VIEWS    := build/views/hp_ota.lef build/views/hp_ota.sym build/views/hp_ota.osd
 PYTHON   ?= python3
 JOBS     ?= $(shell nproc)
 
-.PHONY: all build layout neuron-layout views controller crossings schematic-figures datasheet datasheet-check test unit pytest check-guardrings signoff signoff-rc picture bench-times mc gmid sizing sizes-check schematic clean help
+.PHONY: all build layout neuron-layout views controller crossings schematic-figures datasheet datasheet-check test unit pytest check-guardrings signoff signoff-rc picture bench-times mc pm-split gmid sizing sizes-check schematic clean help
 
 all: build
 
@@ -41,6 +41,7 @@ help:
 	@echo "make picture  build/hp_ota.png from the GDS of the last OTA sign-off (KLayout's Python)"
 	@echo "make bench-times  each OTA bench once at ss_cold on one core, timed (the table in docs/benches.md)"
 	@echo "make mc N=300  every mismatch row of the OTA and the primitives over N samples at tt; the OTA's samples in docs/results/mc.csv"
+	@echo "make pm-split  the phase margin's spread at ss_hot_rclow split by device group, SPLIT_N samples (100) on the schematic"
 	@echo "make gmid     gm/Id tables of the 3.3 V nfet and pfet at tt, ss and ff: build/gmid/CORNER/TYPE_lL.csv"
 	@echo "make sizing   size the OTA: ota/sizes.tcl, build/spice/hp_ota.spice, the OTA benches through signoff at every corner"
 	@echo "make sizes-check  ota/sizes.tcl against the relations at tt, without benches"
@@ -204,6 +205,14 @@ mc:
 	$(PYTHON) views/results.py mc docs/results/mc.csv "$$stamp" --samples $(N) --jobs $(JOBS) --dir build/mc
 	@$(SIGNOFF) sim signoff/prims.toml $(MC_PRIMS) --corner tt --samples $(N) --out build/mc/prims | grep -E '^(row |.* mismatch: )'; \
 	test $${PIPESTATUS[0]} -le 1
+	@echo "make mc: the OTA's phase margin at ss_hot_rclow over $(N) samples (tests/ota_pm_mismatch.test runs 300 in make test)"
+	@$(SIGNOFF) sim signoff/ota.toml loop --corner ss_hot_rclow --samples $(N) --out build/mc/pm_rclow | grep -E '^loop .* mismatch: '; \
+	test $${PIPESTATUS[0]} -le 1
+
+# The phase margin's spread at ss_hot_rclow split by device group, on the schematic.
+SPLIT_N ?= 100
+pm-split: $(OTA_NET)
+	$(TCLSH) ota/pm_split.tcl $(OTA_NET) ss_hot_rclow $(SPLIT_N) build/pm_split $(JOBS)
 
 # gm/Id tables for sizing, at the corners of the locked OTA limits named here.
 gmid:

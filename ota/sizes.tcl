@@ -19,6 +19,6 @@ set hp_ota_sizes {
     M11    {type n w 4 l 1 m 4}
     M12    {type n w 4 l 1 m 4}
     RB     {w 1.41 l 15.19 segments 4}
-    RZ     {w 1.41 l 1.82 segments 4}
+    RZ     {w 1.41 l 2.6 segments 4}
     CC     {w 6 l 6 units 16}
 }

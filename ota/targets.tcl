@@ -32,7 +32,7 @@ proc targets::defaults {} {
         w_mirror   9.6 \
         gmid_out   16.3 \
         vds_load   0.15 \
-        rz_zero    1.0 \
+        rz_zero    0.7 \
         res_w      1.41 \
         res_segments 4 \
         pair_body_tail 1 \

@@ -102,6 +102,68 @@ def test_values_csv_missing(tmp_path):
         fit.read_values_csv(str(path), "icmr_high")
 
 
+# the fit bench's replicas, copied from the schematic
+SCHEMATIC_LINES = [
+    ".subckt hp_ota VDD VSS INP INN OUT IBIAS",
+    "XM5 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=9.6 l=0.6 mult=2 m=2",
+    "XM7 OUT IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=9.6 l=0.6 mult=6 m=6",
+    "XRZ_2 RZ_1 NZ VSS sky130_fd_pr__res_high_po_1p41 l=2.6",
+    "XRZ_1 O1 RZ_1 VSS sky130_fd_pr__res_high_po_1p41 l=2.6",
+    "XCC NZ OUT sky130_fd_pr__cap_mim_m3_1 w=6 l=6 mult=16 m=16",
+    ".ends hp_ota",
+]
+
+
+def test_replicas_copy_sizes():
+    lines = fit.replicas("\n".join(SCHEMATIC_LINES)).splitlines()
+    assert lines[1:] == [
+        "Xreplica replica_drain ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9.6 l=0.6 mult=2 m=2",
+        "Xm7 m7_drain ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9.6 l=0.6 mult=6 m=6",
+        "Xcc cc_top 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 mult=16 m=16",
+        "Xrz_1 rz_a rz_1 0 sky130_fd_pr__res_high_po_1p41 l=2.6",
+        "Xrz_2 rz_1 0 0 sky130_fd_pr__res_high_po_1p41 l=2.6",
+    ]
+
+
+def test_replicas_missing_device():
+    text = "\n".join(line for line in SCHEMATIC_LINES if not line.startswith("XM7"))
+    with pytest.raises(fit.FitError, match="no XM7"):
+        fit.replicas(text)
+
+
+def test_replicas_garbled_line():
+    text = "\n".join(SCHEMATIC_LINES).replace("XCC NZ OUT sky130_fd_pr__cap_mim_m3_1 w=6 l=6 mult=16 m=16", "XCC NZ OUT")
+    with pytest.raises(fit.FitError, match="XCC line is garbled"):
+        fit.replicas(text)
+
+
+def test_replicas_segments():
+    text = "\n".join(line for line in SCHEMATIC_LINES if not line.startswith("XRZ_1"))
+    with pytest.raises(fit.FitError, match="not numbered 1 to 1"):
+        fit.replicas(text)
+    text = "\n".join(line for line in SCHEMATIC_LINES if not line.startswith("XRZ"))
+    with pytest.raises(fit.FitError, match="no segments"):
+        fit.replicas(text)
+
+
+def test_replicas_missing_schematic(tmp_path):
+    with pytest.raises(fit.FitError, match="no schematic"):
+        fit.write_replicas(str(tmp_path / "none.spice"), str(tmp_path / "replicas.spice"))
+
+
+def test_replicas_follow_the_committed_sizes():
+    """The replicas carry the segment length of ota/sizes.tcl, so a change of Rz reaches the fit."""
+    with open(os.path.join(ROOT, "ota", "sizes.tcl")) as fh:
+        length = re.search(r"RZ\s+\{w \S+ l (\S+) segments (\d+)\}", fh.read())
+    schematic = os.path.join(ROOT, fit.SCHEMATIC)
+    if not os.path.isfile(schematic):
+        pytest.fail(f"no schematic {schematic}: run make build first")
+    with open(schematic) as fh:
+        lines = [l for l in fit.replicas(fh.read()).splitlines() if l.startswith("Xrz_")]
+    assert len(lines) == int(length.group(2))
+    assert all(l.endswith(f"l={length.group(1)}") for l in lines)
+
+
 # the tail and the exponents
 def test_tail_fit_recovers_shape():
     v = np.arange(0, 3.2, 0.02)

@@ -12,6 +12,8 @@ import numpy as np
 from scipy import optimize
 
 CONFIG = "signoff/ota.toml"
+SCHEMATIC = "build/spice/hp_ota.spice"
+REPLICAS = "build/views/fit_replicas.spice"
 FIT_CONFIG = "views/fit.toml"
 MODEL_CONFIG = "views/model.toml"
 BENCHES = ["ac", "loop", "slew", "swing", "supply", "offset", "noise", "icmr"]
@@ -75,6 +77,47 @@ def worst_corner(values):
         if best is None or value < best[1]:
             best = (corner, value)
     return best[0]
+
+
+def replicas(text):
+    """The fit bench's replicas of M5, M7, Cc and Rz, each a copy of its device line in the schematic TEXT."""
+    devices = {}
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].upper().startswith("X"):
+            devices[tokens[0].upper()] = tokens
+
+    def sizes(name, nodes):
+        tokens = devices.get(name)
+        if tokens is None:
+            raise FitError(f"the schematic has no {name}")
+        if len(tokens) < nodes + 3 or not all("=" in t for t in tokens[nodes + 2:]):
+            raise FitError(f"the schematic's {name} line is garbled: {' '.join(tokens)}")
+        return " ".join(tokens[nodes + 1:])
+
+    segments = sorted((int(m.group(1)) for k in devices for m in [re.fullmatch(r"XRZ_(\d+)", k)] if m))
+    if not segments:
+        raise FitError("the schematic has no segments XRZ_1 and on")
+    if segments != list(range(1, len(segments) + 1)):
+        raise FitError(f"the schematic's Rz segments are not numbered 1 to {len(segments)}: {segments}")
+    lines = ["* Replicas of the schematic's M5, M7, Cc and Rz for the fit bench, written by views/fit.py",
+             f"Xreplica replica_drain ibias vdd vdd {sizes('XM5', 4)}",
+             f"Xm7 m7_drain ibias vdd vdd {sizes('XM7', 4)}",
+             f"Xcc cc_top 0 {sizes('XCC', 2)}"]
+    nodes = ["rz_a"] + [f"rz_{n}" for n in segments[:-1]] + ["0"]
+    for n in segments:
+        lines.append(f"Xrz_{n} {nodes[n - 1]} {nodes[n]} 0 {sizes(f'XRZ_{n}', 3)}")
+    return "\n".join(lines) + "\n"
+
+
+def write_replicas(schematic, path):
+    if not os.path.isfile(schematic):
+        raise FitError(f"no schematic {schematic}")
+    with open(schematic) as fh:
+        text = replicas(fh.read())
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as fh:
+        fh.write(text)
 
 
 def read_values_csv(path, row):
@@ -360,6 +403,7 @@ def main(argv):
     args = parser.parse_args(argv)
 
     try:
+        write_replicas(SCHEMATIC, REPLICAS)
         text = sim([CONFIG, "icmr", "-j", str(args.jobs)], os.path.join(args.dir, "icmr"))
         values = read_values_csv(os.path.join(args.dir, "icmr", "spec", "values.csv"), "icmr_high")
         worst = worst_corner(values)

@@ -1,8 +1,9 @@
 * hp_ota figures for the behavioural model's fit
 
 * INN at 1.0 V and OUT held at 1.65 V by the bench servo into INP, as in the ac bench. The
-* replicas copy the schematic's Cc, Rz, M5 and M7 with their terminals held by the bench, since
-* the devices inside hp_ota are renumbered after extraction.
+* replicas of M5, M7, Cc and Rz, with their terminals held by the bench, are copied from the
+* schematic's device lines into build/views/fit_replicas.spice by views/fit.py, since the
+* devices inside hp_ota are renumbered after extraction.
 Vdd vdd 0 {vdd}
 Iref ibias 0 10u
 X1 vdd 0 inp inn out ibias hp_ota
@@ -14,20 +15,14 @@ Iout 0 out DC 0 AC 0
 * tail replica, its drain held at V(TAIL)
 Etail tail_copy 0 x1.tail 0 1
 Vreplica tail_copy replica_drain 0
-Xreplica replica_drain ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9.6 l=0.6 mult=2 m=2
 
 * second-stage source replica, its drain at 1.65 V
 Vm7 m7_drain 0 1.65
-Xm7 m7_drain ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9.6 l=0.6 mult=6 m=6
 
 * compensation replicas, each on a source of its own
 Vcc cc_top 0 DC 0 AC 0
-Xcc cc_top 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 mult=16 m=16
 Vrz rz_a 0 0.1
-Xrz_1 rz_a rz_1 0 sky130_fd_pr__res_high_po_1p41 l=1.82
-Xrz_2 rz_1 rz_2 0 sky130_fd_pr__res_high_po_1p41 l=1.82
-Xrz_3 rz_2 rz_3 0 sky130_fd_pr__res_high_po_1p41 l=1.82
-Xrz_4 rz_3 0 0 sky130_fd_pr__res_high_po_1p41 l=1.82
+.include $ROOT/build/views/fit_replicas.spice
 
 .control
 * quiescent currents and Rz

@@ -2,22 +2,22 @@
 * least icmr_high at ss_cold
 * tt: tail drops 10 % at 1.3871 V; exponents from ac at 1.087, 1.187, 1.987, 2.087 V
 .model hp_ota_tt hp_ota
-+ gm1=0.0001516
-+ r1=2.412e+06
++ gm1=0.0001536
++ r1=2.399e+06
 + c1=1.5e-13
-+ irise=1.787e-05
-+ ifall=2.094e-05
++ irise=1.812e-05
++ ifall=2.133e-05
 + vos=-0.0004538
 + cin=2.249e-13
 + vref=1
 + lambda=0.2584
 + vtail=2.249
 + wtail=0.06496
-+ alpha=0.7933
++ alpha=0.8238
 + gamma=-0.3479
 + cc=1.21e-12
-+ rz=2788
-+ gm6=0.0005543
++ rz=3507
++ gm6=0.0005499
 + r2=2.322e+04
 + co=2e-13
 + i7=6.298e-05
@@ -31,22 +31,22 @@
 + flicker=1.85e-11
 * ss_cold: tail drops 10 % at 1.3356 V; exponents from ac at 1.036, 1.136, 1.936, 2.036 V
 .model hp_ota_ss_cold hp_ota
-+ gm1=0.0001631
-+ r1=1.753e+06
++ gm1=0.0001655
++ r1=1.746e+06
 + c1=1.5e-13
-+ irise=1.643e-05
-+ ifall=1.954e-05
++ irise=1.67e-05
++ ifall=1.987e-05
 + vos=-0.0002795
 + cin=2.218e-13
 + vref=1
 + lambda=0.2947
 + vtail=2.097
 + wtail=0.05682
-+ alpha=0.7865
++ alpha=0.8197
 + gamma=0.3493
 + cc=1.21e-12
-+ rz=2713
-+ gm6=0.0006663
++ rz=3406
++ gm6=0.0006594
 + r2=2.257e+04
 + co=2e-13
 + i7=6.065e-05

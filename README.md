@@ -466,7 +466,9 @@ These commands build and sign off the project's own cells, from the project's ro
    `docs/`.
 7. `make mc N=300` runs every mismatch row of the OTA and the primitives over N samples at tt
    and prints each row's figure. It writes the OTA's samples to `docs/results/mc.csv`, which the
-   datasheet's offset histogram reads.
+   datasheet's offset histogram reads. It also runs the loop bench over N samples at
+   ss_hot_rclow, the phase margin's thinnest corner, on the extracted layout.
+   `make pm-split` splits the phase margin's spread there by device group, on the schematic.
 8. `make help` lists the other targets.
 
 CI runs `bash .ci/run`, which checks the tools below and the kit's files and runs `make test`.

@@ -119,7 +119,10 @@ met), on the schematic written from `ota/sizes.tcl` as
 adopted by the offset study ("Sizing of hp_ota, the two-stage Miller OTA", section 5), with
 `mult` equal to `m`. Limits: gain at least 60 dB, GBW at least 10 MHz, phase margin at least
 55 deg, supply current at most 250 uA, slew at least 8 V/us each way, swing low at most 0.4 V,
-swing high at least 2.9 V. The other figures are printed only, or stretch rows.
+swing high at least 2.9 V. The other figures are printed only, or stretch rows. These tables
+were not run again when Rz went from 2.69 to 3.41 kohm. That change moved the phase margins, GBW,
+gain margin, slew and settling, and the schematic's figures of the binding rows with it are in
+"Sizing of hp_ota, the two-stage Miller OTA", section 3.
 
 | corner | gain, dB | GBW, MHz | phase margin (loop), deg | Idd, uA | phase margin (ac), deg | gain margin, dB |
 |---|---|---|---|---|---|---|

@@ -6,7 +6,7 @@ NMOS mirror load, an NMOS common-source second stage, and Miller compensation wi
 resistor, laid out from the hyaprim primitives. It drives a load of up to 2 pF and keeps its
 open-loop gain within 6 dB of its peak from 0.29 V to 3.062 V of output at every corner.
 
-Run: signoff 1.6c, signoff/ota.toml, inputs a885485f65c65536, 2026-12-25.
+Run: signoff 1.6c, signoff/ota.toml, inputs 5a57b3b2299fb2ce, 2026-12-25.
 
 ## Pins
 
@@ -31,31 +31,31 @@ The margin is that of the worst value.
 | row | limit | typical | worst | at | margin | spread under mismatch |
 |---|---|---|---|---|---|---|
 | gain | at least 60 dB | 73.45 dB | 68.96 dB | ss_hot_rclow | 8.959 dB |  |
-| gbw | at least 10 MHz | 16.98 MHz | 12.95 MHz | ss_hot_rchigh | 2.952 MHz |  |
-| phase_margin | at least 55 deg | 70.5 deg | 57.88 deg | ss_hot_rclow | 2.877 deg |  |
-| slew_rise | at least 8 V/us | 13.25 V/us | 11.95 V/us | sf_cold | 3.951 V/us |  |
-| slew_fall | at least 8 V/us | 17.14 V/us | 14.63 V/us | ss_hot_rchigh | 6.63 V/us |  |
+| gbw | at least 10 MHz | 17.44 MHz | 13.33 MHz | ss_hot_rchigh | 3.328 MHz |  |
+| phase_margin | at least 55 deg | 74.43 deg | 60.92 deg | ss_hot_rclow | 5.917 deg |  |
+| slew_rise | at least 8 V/us | 13.36 V/us | 12.09 V/us | sf_cold | 4.093 V/us |  |
+| slew_fall | at least 8 V/us | 17.4 V/us | 14.89 V/us | ss_hot_rchigh | 6.886 V/us |  |
 | supply_current | at most 250 uA | 108.5 uA | 115 uA | fs_hot_rclow | 135 uA |  |
 | swing_low | at most 0.4 V | 0.2788 V | 0.29 V | ff_cold | 0.11 V |  |
 | swing_high | at least 2.9 V | 3.107 V | 3.062 V | ss_hot | 0.1621 V |  |
-| mc_gain | at least 60 dB | 73.45 dB | 73.1 dB | tt sample 22 | 13.1 dB | 73.1 to 73.75 dB, sigma 0.1523 dB |
-| mc_gbw | at least 10 MHz | 17.06 MHz | 15.37 MHz | tt sample 20 | 5.373 MHz | 15.37 to 18.54 MHz, sigma 0.7613 MHz |
-| mc_phase_margin | at least 55 deg | 70.64 deg | 69.15 deg | tt sample 22 | 14.15 deg | 69.15 to 73.26 deg, sigma 1.098 deg |
-| mc_slew_rise | at least 8 V/us | 13.34 V/us | 11.6 V/us | tt sample 20 | 3.601 V/us | 11.6 to 14.82 V/us, sigma 0.7475 V/us |
-| mc_slew_fall | at least 8 V/us | 17.26 V/us | 15.03 V/us | tt sample 20 | 7.03 V/us | 15.03 to 19.28 V/us, sigma 0.9402 V/us |
-| mc_supply_current | at most 250 uA | 109.7 uA | 120.7 uA | tt sample 11 | 129.3 uA | 100.1 to 120.7 uA, sigma 5.666 uA |
-| mc_swing_low | at most 0.4 V | 0.281 V | 0.29 V | tt sample 11 | 0.11 V | 0.2751 to 0.29 V, sigma 0.004268 V |
-| mc_swing_high | at least 2.9 V | 3.106 V | 3.099 V | tt sample 2 | 0.1994 V | 3.099 to 3.111 V, sigma 0.003388 V |
-| offset (stretch) | -10 to 10 mV | -0.4254 mV | -4.801 mV | tt, 3sigma of 30 samples | 5.199 mV | -2.985 to 3.232 mV, sigma 1.434 mV |
-| thd (stretch) | at most -60 dB | -82.31 dB | -67.18 dB | sf_cold | 7.175 dB |  |
-| psrr (stretch) | at least 50 dB | 99.75 dB | 92.44 dB | ss_cold | 42.44 dB |  |
+| mc_gain | at least 60 dB | 73.4 dB | 73.09 dB | tt sample 15 | 13.09 dB | 73.09 to 73.61 dB, sigma 0.1276 dB |
+| mc_gbw | at least 10 MHz | 17.38 MHz | 15.38 MHz | tt sample 8 | 5.383 MHz | 15.38 to 20.68 MHz, sigma 1.049 MHz |
+| mc_phase_margin | at least 55 deg | 74.1 deg | 72.28 deg | tt sample 15 | 17.28 deg | 72.28 to 76.7 deg, sigma 1.073 deg |
+| mc_slew_rise | at least 8 V/us | 13.38 V/us | 11.34 V/us | tt sample 8 | 3.343 V/us | 11.34 to 16.51 V/us, sigma 0.9903 V/us |
+| mc_slew_fall | at least 8 V/us | 17.37 V/us | 15 V/us | tt sample 8 | 6.998 V/us | 15 to 21.17 V/us, sigma 1.219 V/us |
+| mc_supply_current | at most 250 uA | 107.6 uA | 124.1 uA | tt sample 11 | 125.9 uA | 99.08 to 124.1 uA, sigma 5.892 uA |
+| mc_swing_low | at most 0.4 V | 0.2793 V | 0.29 V | tt sample 11 | 0.11 V | 0.2714 to 0.29 V, sigma 0.004381 V |
+| mc_swing_high | at least 2.9 V | 3.108 V | 3.099 V | tt sample 11 | 0.1994 V | 3.099 to 3.114 V, sigma 0.003809 V |
+| offset (stretch) | -10 to 10 mV | -0.3377 mV | -5.033 mV | tt, 3sigma of 30 samples | 4.967 mV | -2.761 to 2.722 mV, sigma 1.539 mV |
+| thd (stretch) | at most -60 dB | -82.31 dB | -67.18 dB | sf_cold | 7.177 dB |  |
+| psrr (stretch) | at least 50 dB | 99.74 dB | 92.44 dB | ss_cold | 42.44 dB |  |
 | noise (stretch) | at most 100 nV/rtHz | 47.11 nV/rtHz | 50.11 nV/rtHz | ss_hot_rchigh | 49.89 nV/rtHz |  |
-| settling_1pct (stretch) | no limit | 87.44 ns | 78.94 to 98.11 ns | fs_hot, ss_hot_rchigh |  |  |
+| settling_1pct (stretch) | no limit | 89.27 ns | 69.1 to 101.2 ns | fs_hot_rclow, ss_hot_rchigh |  |  |
 | icmr_low (stretch) | no limit | 0.03984 V | 0 to 0.3773 V | tt_cold, fs_hot_rclow |  |  |
 | icmr_high (stretch) | no limit | 2.705 V | 2.248 to 2.916 V | ss_cold, fs_hot_rclow |  |  |
 | cmrr (stretch) | no limit | 73.95 dB | 68.75 to 104.7 dB | ff_hot, ss |  |  |
-| gain_margin (stretch) | no limit | 23.74 dB | 18.6 to 26.74 dB | ss_hot_rclow, ss_hot_rchigh |  |  |
-| ac_phase_margin (stretch) | no limit | 71.85 deg | 59.03 to 77.16 deg | ss_hot_rclow, ff_cold |  |  |
+| gain_margin (stretch) | no limit | 25.39 dB | 22.77 to 46.47 dB | ss_hot_rclow, ss_hot |  |  |
+| ac_phase_margin (stretch) | no limit | 76.28 deg | 62.37 to 82.04 deg | ss_hot_rclow, ff_cold |  |  |
 | area (stretch) | no limit | 7434 um2 | 7434 um2 | the bounding box of hp_ota |  |  |
 
 ## Input range and the tail
@@ -67,35 +67,35 @@ under the last column's level where the bandwidth and the slew rate matter.
 |---|---|---|---|
 | tt | 0.03984 | 2.705 | 1.387 |
 | tt_cold | 0 | 2.517 | 1.33 |
-| tt_hot | 0.1734 | 2.815 | 1.463 |
-| ss | 0 | 2.398 | 1.393 |
+| tt_hot | 0.1734 | 2.759 | 1.463 |
+| ss | 0 | 2.384 | 1.393 |
 | ss_cold | 0 | 2.248 | 1.336 |
-| ss_hot | 0.04688 | 2.77 | 1.471 |
-| ff | 0.02813 | 2.548 | 1.381 |
-| ff_cold | 0 | 2.559 | 1.325 |
+| ss_hot | 0.04688 | 2.763 | 1.471 |
+| ff | 0.02813 | 2.538 | 1.381 |
+| ff_cold | 0 | 2.562 | 1.325 |
 | ff_hot | 0.1664 | 2.883 | 1.456 |
 | sf | 0 | 2.606 | 1.375 |
 | sf_cold | 0 | 2.433 | 1.319 |
-| sf_hot | 0.002344 | 2.686 | 1.45 |
+| sf_hot | 0.002344 | 2.651 | 1.45 |
 | fs | 0.2367 | 2.789 | 1.399 |
 | fs_cold | 0.1617 | 2.602 | 1.341 |
-| fs_hot | 0.3656 | 2.836 | 1.476 |
-| ss_hot_rclow | 0.04219 | 2.66 | 1.471 |
+| fs_hot | 0.3656 | 2.834 | 1.476 |
+| ss_hot_rclow | 0.04219 | 2.548 | 1.471 |
 | fs_hot_rclow | 0.3773 | 2.916 | 1.476 |
-| ss_hot_rchigh | 0.04922 | 2.815 | 1.471 |
+| ss_hot_rchigh | 0.04922 | 2.707 | 1.471 |
 
 ## Post-layout margins
 
 The extracted layout's worst value against the schematic's, at 18 corners.
-Run: `make schematic-figures`, signoff 1.6c, design 4ae77d86bd29f18a.
+Run: `make schematic-figures`, signoff 1.6c, design 4e28b0a428b3b81f.
 
 | row | limit | extracted, worst | at | margin | schematic, worst | at | margin | margin taken by the layout |
 |---|---|---|---|---|---|---|---|---|
 | gain | at least 60 dB | 68.96 dB | ss_hot_rclow | 8.959 dB | 68.93 dB | ss_hot_rclow | 8.927 dB | none |
-| gbw | at least 10 MHz | 12.95 MHz | ss_hot_rchigh | 2.952 MHz | 13.42 MHz | ss_hot_rchigh | 3.424 MHz | 13.8 % |
-| phase_margin | at least 55 deg | 57.88 deg | ss_hot_rclow | 2.877 deg | 62.24 deg | ss_hot_rclow | 7.238 deg | 60.3 % |
-| slew_rise | at least 8 V/us | 11.95 V/us | sf_cold | 3.951 V/us | 13.66 V/us | ss_hot_rchigh | 5.66 V/us | 30.2 % |
-| slew_fall | at least 8 V/us | 14.63 V/us | ss_hot_rchigh | 6.63 V/us | 13.32 V/us | ss_hot_rchigh | 5.32 V/us | none |
+| gbw | at least 10 MHz | 13.33 MHz | ss_hot_rchigh | 3.328 MHz | 13.81 MHz | ss_hot_rchigh | 3.813 MHz | 12.7 % |
+| phase_margin | at least 55 deg | 60.92 deg | ss_hot_rclow | 5.917 deg | 65.41 deg | ss_hot_rclow | 10.41 deg | 43.1 % |
+| slew_rise | at least 8 V/us | 12.09 V/us | sf_cold | 4.093 V/us | 13.76 V/us | ss_hot_rchigh | 5.763 V/us | 29 % |
+| slew_fall | at least 8 V/us | 14.89 V/us | ss_hot_rchigh | 6.886 V/us | 13.51 V/us | ss_hot_rchigh | 5.511 V/us | none |
 | supply_current | at most 250 uA | 115 uA | fs_hot_rclow | 135 uA | 114.9 uA | fs_hot_rclow | 135.1 uA | 0.0718 % |
 | swing_low | at most 0.4 V | 0.29 V | ff_cold | 0.11 V | 0.29 V | fs_hot | 0.11 V | none |
 | swing_high | at least 2.9 V | 3.062 V | ss_hot | 0.1621 V | 3.062 V | ss_hot | 0.1621 V | none |
@@ -104,50 +104,50 @@ Run: `make schematic-figures`, signoff 1.6c, design 4ae77d86bd29f18a.
 
 The binding rows at the crossings of the specification's ranges ("Crossings of the OTA's
 ranges"). The specification holds at 3.3 V only, so a row missed at 3.0 V is written as such.
-Run: `make crossings`, signoff 1.6c, design 4ae77d86bd29f18a.
+Run: `make crossings`, signoff 1.6c, design 4e28b0a428b3b81f.
 
 | crossing | corner | VDD | gain, dB | gbw, MHz | phase_margin, deg | slew_rise, V/us | slew_fall, V/us | supply_current, uA | swing_low, V | swing_high, V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss_cold | 3.3 | 72.67 | 18.84 | 74.46 | 12.36 | 16.59 | 103.9 | 0.2677 | 3.122 |
-| ff_hot_3v0 | ff_hot | 3.0 | 70.41 | 14.25 | 65.7 | 13.37 | 16.61 | 107.7 | 0.2602 | 2.783 (missed at 3.0 V) |
-| ss_hot_3v0 | ss_hot | 3.0 | 68.95 | 13.55 | 64.85 | 12.83 | 15.79 | 103.9 | 0.2602 | 2.768 (missed at 3.0 V) |
-| ss_hot_rclow_3v0 | ss_hot_rclow | 3.0 | 68.65 | 14.91 | 57.68 | 14.7 | 18.24 | 103.9 | 0.2602 | 2.768 (missed at 3.0 V) |
-| fs_hot_rclow_3v0 | fs_hot_rclow | 3.0 | 70.4 | 15.85 | 57.65 | 15.75 | 19.41 | 108.5 | 0.2714 | 2.779 (missed at 3.0 V) |
-| sf_cold_3v0 | sf_cold | 3.0 | 74.77 | 16.97 | 73.18 | 10.77 | 14.95 | 94.21 | 0.2602 | 2.835 (missed at 3.0 V) |
-| ff_cold_rchigh | ff_cold_rchigh | 3.3 | 74.57 | 18.07 | 81.87 | 11.49 | 15.26 | 108 | 0.29 | 3.133 |
-| ff_hot_rchigh | ff_hot_rchigh | 3.3 | 71.06 | 13.68 | 72.98 | 12.6 | 15.46 | 114.3 | 0.2788 | 3.077 |
-| fs_cold_rchigh | fs_cold_rchigh | 3.3 | 74.69 | 18.46 | 81.67 | 11.85 | 15.54 | 108.8 | 0.2863 | 3.129 |
-| fs_hot_rchigh | fs_hot_rchigh | 3.3 | 71.34 | 13.84 | 72.51 | 12.89 | 15.62 | 114.9 | 0.29 | 3.073 |
-| ss_cold_rclow | ss_cold_rclow | 3.3 | 72.57 | 20.9 | 67.43 | 14.05 | 19.29 | 103.9 | 0.2677 | 3.122 |
-| sf_cold_rclow | sf_cold_rclow | 3.3 | 74.98 | 20.47 | 67.86 | 13.59 | 18.94 | 103.1 | 0.2788 | 3.129 |
-| sf_hot_rclow | sf_hot_rclow | 3.3 | 70.67 | 15.59 | 58.52 | 15.24 | 19.14 | 109.5 | 0.2677 | 3.066 |
+| ss_cold | ss_cold | 3.3 | 72.67 | 19.48 | 78.5 | 12.51 | 16.83 | 103.9 | 0.2677 | 3.122 |
+| ff_hot_3v0 | ff_hot | 3.0 | 70.41 | 14.54 | 69.33 | 13.42 | 16.86 | 107.7 | 0.2602 | 2.783 (missed at 3.0 V) |
+| ss_hot_3v0 | ss_hot | 3.0 | 68.95 | 13.77 | 68.31 | 12.86 | 16.01 | 103.9 | 0.2602 | 2.768 (missed at 3.0 V) |
+| ss_hot_rclow_3v0 | ss_hot_rclow | 3.0 | 68.65 | 15.06 | 60.54 | 14.7 | 18.44 | 103.9 | 0.2602 | 2.768 (missed at 3.0 V) |
+| fs_hot_rclow_3v0 | fs_hot_rclow | 3.0 | 70.4 | 16.05 | 60.69 | 15.76 | 19.65 | 108.5 | 0.2714 | 2.779 (missed at 3.0 V) |
+| sf_cold_3v0 | sf_cold | 3.0 | 74.77 | 17.43 | 76.51 | 10.88 | 15.14 | 94.21 | 0.2602 | 2.835 (missed at 3.0 V) |
+| ff_cold_rchigh | ff_cold_rchigh | 3.3 | 74.57 | 19.18 | 86.83 | 11.66 | 15.54 | 108 | 0.29 | 3.133 |
+| ff_hot_rchigh | ff_hot_rchigh | 3.3 | 71.06 | 14.13 | 77.5 | 12.68 | 15.75 | 114.3 | 0.2788 | 3.077 |
+| fs_cold_rchigh | fs_cold_rchigh | 3.3 | 74.69 | 19.6 | 86.72 | 12.03 | 15.82 | 108.8 | 0.2863 | 3.129 |
+| fs_hot_rchigh | fs_hot_rchigh | 3.3 | 71.34 | 14.3 | 77.05 | 12.98 | 15.91 | 114.9 | 0.29 | 3.073 |
+| ss_cold_rclow | ss_cold_rclow | 3.3 | 72.57 | 21.36 | 70.8 | 14.18 | 19.53 | 103.9 | 0.2677 | 3.122 |
+| sf_cold_rclow | sf_cold_rclow | 3.3 | 74.98 | 20.92 | 71.17 | 13.72 | 19.17 | 103.1 | 0.2788 | 3.129 |
+| sf_hot_rclow | sf_hot_rclow | 3.3 | 70.67 | 15.76 | 61.54 | 15.26 | 19.37 | 109.5 | 0.2677 | 3.066 |
 
 ## Mismatch
 
-Input offset over 300 fixed-seed samples at tt: mean -0.3026 mV, sigma
-1.694 mV, from -6.438 to 5.026 mV.
-Run: `make mc N=300`, signoff 1.6c, design 4ae77d86bd29f18a.
+Input offset over 300 fixed-seed samples at tt: mean -0.1102 mV, sigma
+1.87 mV, from -4.91 to 6.325 mV.
+Run: `make mc N=300`, signoff 1.6c, design 4e28b0a428b3b81f.
 
 ![offset histogram](datasheet/offset.png)
 
 ## Plots
 
 Open-loop gain and phase at tt and at ss_hot_rclow, the corner of the least phase margin, from
-the ac bench. Run: signoff 1.6c, signoff/ota.toml, inputs a885485f65c65536, 2026-12-25.
+the ac bench. Run: signoff 1.6c, signoff/ota.toml, inputs 5a57b3b2299fb2ce, 2026-12-25.
 
 ![open-loop Bode plot](datasheet/bode.png)
 
-The unity-gain follower's 1 V step at tt, from the slew bench. Run: signoff 1.6c, signoff/ota.toml, inputs a885485f65c65536, 2026-12-25.
+The unity-gain follower's 1 V step at tt, from the slew bench. Run: signoff 1.6c, signoff/ota.toml, inputs 5a57b3b2299fb2ce, 2026-12-25.
 
 ![follower step](datasheet/step.png)
 
 The open-loop gain against the output level at tt, ff_cold, ss_hot, from the swing
-bench's scan. Run: signoff 1.6c, signoff/ota.toml, inputs a885485f65c65536, 2026-12-25.
+bench's scan. Run: signoff 1.6c, signoff/ota.toml, inputs 5a57b3b2299fb2ce, 2026-12-25.
 
 ![gain against output level](datasheet/swing.png)
 
 ## Layout
 
-The layout is 7434 um2. Run: signoff 1.6c, signoff/ota.toml, inputs a885485f65c65536, 2026-12-25.
+The layout is 7434 um2. Run: signoff 1.6c, signoff/ota.toml, inputs 5a57b3b2299fb2ce, 2026-12-25.
 
 ![layout of hp_ota](datasheet/layout.png)

@@ -58,19 +58,19 @@ samples at tt.
 | row | limit | extracted (c), worst | at | extracted (rc), worst | schematic, worst | at |
 |---|---|---|---|---|---|---|
 | gain | at least 60 dB | 68.96 dB | ss_hot_rclow | 68.85 dB | 68.93 dB | ss_hot_rclow |
-| GBW | at least 10 MHz | 12.95 MHz | ss_hot_rchigh | 12.91 MHz | 13.42 MHz | ss_hot_rchigh |
-| phase margin | at least 55 deg | 57.88 deg | ss_hot_rclow | 57.63 deg | 62.24 deg | ss_hot_rclow |
-| slew, rising | at least 8 V/us | 11.95 V/us | sf_cold | 11.91 V/us | 13.66 V/us | ss_hot_rchigh |
-| slew, falling | at least 8 V/us | 14.63 V/us | ss_hot_rchigh | 14.63 V/us | 13.32 V/us | ss_hot_rchigh |
+| GBW | at least 10 MHz | 13.33 MHz | ss_hot_rchigh | 13.29 MHz | 13.81 MHz | ss_hot_rchigh |
+| phase margin | at least 55 deg | 60.92 deg | ss_hot_rclow | 60.64 deg | 65.41 deg | ss_hot_rclow |
+| slew, rising | at least 8 V/us | 12.09 V/us | sf_cold | 12.03 V/us | 13.76 V/us | ss_hot_rchigh |
+| slew, falling | at least 8 V/us | 14.89 V/us | ss_hot_rchigh | 14.88 V/us | 13.51 V/us | ss_hot_rchigh |
 | supply current | at most 250 uA | 115.0 uA | fs_hot_rclow | 115.1 uA | 114.9 uA | fs_hot_rclow |
 | swing low | at most 0.4 V | 0.290 V | ff_cold | 0.290 V | 0.290 V | fs_hot |
 | swing high | at least 2.9 V | 3.062 V | ss_hot | 3.058 V | 3.062 V | ss_hot |
 
 The rc column has the same corner as the c column, but for swing low (fs_hot).
 
-Under mismatch the extracted OTA holds every row over 30 samples: gain 73.10 dB, GBW
-15.37 MHz, phase margin 69.15 deg, rising slew 11.60 V/us at the least, supply 120.7 uA at
-the most. The stretch rows are met as on the schematic: offset -4.80 to +3.95 mV, THD
+Under mismatch the extracted OTA holds every row over 30 samples: gain 73.09 dB, GBW
+15.38 MHz, phase margin 72.28 deg, rising slew 11.34 V/us at the least, supply 124.1 uA at
+the most. The stretch rows are met as on the schematic: offset -5.03 to +4.36 mV, THD
 -67.18 dB, PSRR 92.4 dB and noise 50.1 nV/rtHz at their worst. The area is 7434 um2.
 
 ## Post-layout margins
@@ -78,10 +78,10 @@ the most. The stretch rows are met as on the schematic: offset -4.80 to +3.95 mV
 | row | limit | extracted, worst | margin | schematic, worst | margin | margin taken by the layout |
 |---|---|---|---|---|---|---|
 | gain | at least 60 dB | 68.96 dB | 8.96 dB | 68.93 dB | 8.93 dB | none |
-| GBW | at least 10 MHz | 12.95 MHz | 2.95 MHz | 13.42 MHz | 3.42 MHz | 14 % |
-| phase margin | at least 55 deg | 57.88 deg | 2.88 deg | 62.24 deg | 7.24 deg | 60 % |
-| slew, rising | at least 8 V/us | 11.95 V/us | 3.95 V/us | 13.66 V/us | 5.66 V/us | 30 % |
-| slew, falling | at least 8 V/us | 14.63 V/us | 6.63 V/us | 13.32 V/us | 5.32 V/us | none |
+| GBW | at least 10 MHz | 13.33 MHz | 3.33 MHz | 13.81 MHz | 3.81 MHz | 13 % |
+| phase margin | at least 55 deg | 60.92 deg | 5.92 deg | 65.41 deg | 10.41 deg | 43 % |
+| slew, rising | at least 8 V/us | 12.09 V/us | 4.09 V/us | 13.76 V/us | 5.76 V/us | 29 % |
+| slew, falling | at least 8 V/us | 14.89 V/us | 6.89 V/us | 13.51 V/us | 5.51 V/us | none |
 | supply current | at most 250 uA | 115.0 uA | 135.0 uA | 114.9 uA | 135.1 uA | none |
 | swing low | at most 0.4 V | 0.290 V | 0.110 V | 0.290 V | 0.110 V | none |
 | swing high | at least 2.9 V | 3.062 V | 0.162 V | 3.062 V | 0.162 V | none |
@@ -89,8 +89,9 @@ the most. The stretch rows are met as on the schematic: offset -4.80 to +3.95 mV
 The figures are those of the table above, capacitance-only extraction and schematic, each at
 its own worst corner.
 
-The phase margin is the one row where the layout takes more than a third of the margin. The
-extracted netlist adds wiring capacitance to ground of 59 fF on O1, 65 fF on D1, 67 fF on OUT,
+The phase margin is the one row where the layout takes more than a third of the margin, 4.5
+deg of it. The study below ran on the former sizes, with Rz at 2.69 kohm, where the layout took
+4.4 deg, from 62.24 to 57.88 deg. The extracted netlist adds wiring capacitance to ground of 59 fF on O1, 65 fF on D1, 67 fF on OUT,
 232 fF on TAIL (mostly the pair's n-well to the substrate, since the pair's body is TAIL) and
 15 to 26 fF on NZ, VB, S3 and S4. Added to the schematic one at a time, the loop bench at
 ss_hot_rclow reads (62.24 deg with none): O1 61.26, D1 61.15, TAIL 61.16, OUT 61.86, S4 62.02,
@@ -101,43 +102,110 @@ current. The remaining 0.5 deg comes from the extracted devices' own junctions a
 coupling capacitance. Run: `signoff sim signoff/ota.toml loop --corner ss_hot_rclow
 --schematic` on scratch copies of the schematic with the capacitors added.
 
-The rising slew loses 1.7 V/us to the same TAIL capacitance. On the rising edge TAIL follows
+The rising slew loses 1.7 V/us to the same TAIL capacitance (former sizes). On the rising edge TAIL follows
 the input up, and charging the pair's well takes part of I5. The falling edge gains, since
 TAIL then falls and the well's charge adds to I5.
+
+## Phase margin under mismatch
+
+The phase margin is thinnest at ss_hot_rclow. There the former sizes, with Rz at 2.69 kohm, read
+57.88 deg on the extracted layout without mismatch, and over 300 fixed-seed samples 54.31 to
+60.53 deg, mean 57.80 deg, sigma 0.956 deg, with samples 111 and 286 under 55 deg (`signoff sim
+signoff/ota.toml loop --corner ss_hot_rclow --samples 300` on commit 146fa3a). The case is
+tests/ota_pm_mismatch.test, which `make test` runs: the loop bench at ss_hot_rclow on the
+extracted layout over the same 300 samples, every one held at 55 deg or more.
+
+`make pm-split` splits the spread by device group on the schematic. Each copy of the schematic
+gives every device outside one group `mult=1e9`, with its `m` unchanged, so that only that
+group's mismatch is drawn, and the loop bench runs over the same 100 samples on each copy.
+Run: `make pm-split` (100 samples at ss_hot_rclow) on the former sizes and on the adopted ones.
+
+| group | devices | sigma, former sizes | sigma, adopted sizes |
+|---|---|---|---|
+| every device | | 0.823 deg | 0.882 deg |
+| PMOS mirror | M5, M7, M8, M9 | 0.821 deg | 0.891 deg |
+| mirror reference | M8 | 0.592 deg | 0.703 deg |
+| tail | M5 | 0.416 deg | 0.348 deg |
+| cascode bias source | M9 | 0.359 deg | 0.374 deg |
+| second-stage source | M7 | 0.329 deg | 0.332 deg |
+| cascodes | M11, M12 | 0.193 deg | 0.185 deg |
+| nulling resistor | Rz | 0.116 deg | 0.117 deg |
+| load | M3, M4 | 0.071 deg | 0.068 deg |
+| bias | M10, Rb | 0.060 deg | 0.062 deg |
+| Miller capacitor | Cc | 0.005 deg | 0.005 deg |
+| input pair | M1, M2 | 0.004 deg | 0.003 deg |
+| second stage | M6 | 0.001 deg | 0.001 deg |
+
+The mismatch that moves the margin is the PMOS mirror's. Its devices set the currents I5, I7
+and I9, from which gm1, gm6 and the cascodes' bias follow. M8, the mirror's reference and its
+smallest device at one unit, moves all three at once and takes the most. The pair's and M6's
+own mismatch is an offset that the follower's loop takes up, and moves the margin by under
+0.01 deg. The spread is small against the layout's share of 4.4 deg (section above). The margin
+is thin because the mean lies 2.8 deg above the limit, so the attempts raise the mean at that
+corner rather than cut the spread.
+
+The attempts move the nulling zero. Rz is (1/gm6)(1 + CL/(k Cc)), with k the target `rz_zero`
+of `ota/targets.tcl`. The former sizes had k = 1, which puts the zero on the second pole. A
+smaller k makes Rz larger and moves the zero below the second pole, where its phase lead
+reaches the unity-gain frequency. Each attempt was sized by `make sizing` with the one target
+changed and laid out by `make layout`, in a copy of the project. It was then judged by
+`signoff run signoff/ota.toml --only pex,lvs,drc,spec`, every binding and stretch row at 18
+corners and 30 samples, and by `signoff sim signoff/ota.toml loop --corner ss_hot_rclow
+--samples 300`. The planted fault m6_quarter_width was applied to each copy and the loop bench
+run at the two rclow corners. Every attempt met every binding and stretch row. The worst
+corners' gain, supply current, swing, THD, PSRR and noise did not move in the fourth digit, and
+the offset's three sigma stayed within -5.1 and +4.4 mV.
+
+| attempt | k | Rz | phase margin, worst | 300 samples at ss_hot_rclow | GBW, worst | rising slew, worst | settling, tt and worst | gain margin, least | M6 at a quarter width |
+|---|---|---|---|---|---|---|---|---|---|
+| former | 1 | 2.69 kohm, l 1.82 um | 57.88 deg | 54.31 deg least, mean 57.80, sigma 0.956, 2 under 55 | 12.95 MHz | 11.95 V/us | 87.44 ns, 98.11 ns | 18.60 dB | 51.05 deg, caught |
+| R1, adopted | 0.7 | 3.41 kohm, l 2.60 um | 60.92 deg | 57.54 deg least, mean 60.75, sigma 0.926 | 13.33 MHz | 12.09 V/us | 89.27 ns, 101.2 ns | 22.77 dB | 54.17 deg, caught |
+| R2 | 0.6 | 3.81 kohm, l 3.03 um | 62.55 deg | 59.98 deg least, mean 62.49, sigma 0.975 | 13.60 MHz | 12.15 V/us | 90.40 ns, 103.1 ns | 22.53 dB | 55.85 deg, not caught |
+| R3 | 0.5 | 4.36 kohm, l 3.63 um | 64.76 deg | 62.37 deg least, mean 64.71, sigma 0.959 | 14.06 MHz | 12.23 V/us | 91.99 ns, 105.6 ns | 20.88 dB | 58.13 deg, not caught |
+
+The worst phase margin stays at ss_hot_rclow in every attempt. Each step of k buys 1.6 to 3.0
+deg and costs 1.1 to 1.8 ns of settling at tt, since the zero below the second pole leaves a slow
+pole-zero doublet. R1 is adopted. It puts the least of the 300 samples 2.5 deg above the limit
+and the mean 6.2 sigma above it, and of the three it moves the settling least. R2 and R3 give
+more margin, but with them M6 drawn at a quarter of its width, a planted fault of the
+specification that the phase margin row must catch, still holds 55 deg, so they would leave
+that fault uncaught.
 
 ## Planted faults
 
 Each fault is a patch of the layout source `ota/layout.tcl` in `tests/faults/`, so the sizes
 and the schematic keep the intended design. signoff's faults check applies it to a copy of the
 project, runs `make layout` there and checks that the named item fails. Run: `signoff run
-signoff/ota.toml --only faults` on 2026-12-25, every entry caught. In `bash .ci/run` on a clean
+signoff/ota.toml` on 2026-12-25, with Rz at 3.41 kohm, every entry caught. In `bash .ci/run` on a clean
 clone of commit ea9e00a, pinned to 2 cores with `taskset -c 0,1` and no other run on the
 machine, the faults check took 64 s of the OTA's 425 s sign-off.
 
 | fault | entry | must fail | result |
 |---|---|---|---|
-| M6 at a quarter of its finger width | m6_quarter_width | spec:phase_margin | 51.05 deg at ss_hot_rclow, 2 corners under 55 deg |
+| M6 at a quarter of its finger width | m6_quarter_width | spec:phase_margin | 54.17 deg at ss_hot_rclow, 2 corners under 55 deg |
 | | m6_quarter_width_lvs | lvs | M6 is W=72 in the schematic and W=18 in the layout |
-| Rz shorted by the NZ wire run back to its O1 end | rz_shorted | spec:phase_margin | 44.41 deg at fs_hot_rclow, 13 corners under 55 deg |
+| Rz shorted by the NZ wire run back to its O1 end | rz_shorted | spec:phase_margin | 44.40 deg at fs_hot_rclow, 13 corners under 55 deg |
 | | rz_shorted_lvs | lvs | one res_high_po in the layout against two, O1 and NZ merged |
 | Cc's bottom plate left off OUT | cc_open_lvs | lvs | OUT lacks Cc's bottom plate |
-| | cc_open_pm | spec:phase_margin | -50.06 deg at ss_cold, all 18 corners under 55 deg |
+| | cc_open_pm | spec:phase_margin | -49.97 deg at ss_cold, all 18 corners under 55 deg |
 | the middle input finger's poly contact erased | input_finger_cut | lvs | a pfet more in the layout, its gate on a net of its own |
 | the bottom tap row of M6's guard ring deleted | ota_tap_row | `make check-guardrings` | prints `guardring BROKEN` |
 
 The schematic probe of the plan's first sizes kept 74 to 80 deg with M6 at a quarter width and
-65.7 to 67.4 deg with Rz shorted. The adopted sizes leave less phase margin (62.2 deg on the
-schematic, 57.9 deg after extraction), so both faults now cross the 55 deg row at the `rclow`
-corners. The design was not changed to catch them.
+65.7 to 67.4 deg with Rz shorted. The adopted sizes leave less phase margin (65.4 deg on the
+schematic, 60.9 deg after extraction), so both faults cross the 55 deg row at the `rclow`
+corners. M6 at a quarter width does so by 0.8 deg. With Rz at 3.81 kohm or more (section
+above) it would hold 55 deg and no longer be caught by the phase margin row.
 
 ## Extraction with wire resistance
 
 CI extracts capacitance only (`parasitics = "c"` in `signoff/ota.toml`). `make signoff-rc`
 runs the same sign-off with wire resistance extracted too. That run took 18 to 21 minutes on 8
-cores, against 2 minutes with capacitance only, and would overrun the time CI has on 2 cores.
-Both extractions meet every row, and the rc figures in the table above lie within 0.3 deg,
-0.11 dB and 0.05 V/us of the c ones. Run: `signoff run signoff/ota.toml -D parasitics=rc`
-(the command of `make signoff-rc`) on 2026-12-25, on a copy of this tree.
+cores with the former Rz, against 2 minutes with capacitance only, and would overrun the time CI
+has on 2 cores. With Rz at 3.41 kohm it took 44 minutes, while other sign-off runs shared the
+machine. Both extractions meet every row and catch every planted fault, and the rc figures in
+the table above lie within 0.3 deg, 0.11 dB and 0.06 V/us of the c ones. Run: `make
+signoff-rc` on 2026-12-25, on a copy of this tree.
 
 ## Run time
 

@@ -52,7 +52,9 @@ figures of the extracted OTA, through `signoff sim`:
 2. At tt and that corner, the benches of `signoff/ota.toml`, and `views/fit_bench.sp` (through
    `views/fit.toml`), which sweeps the tail current of a replica of M5 against INN from 0 to
    3.2 V, reads Cc, Rz and M7 from replicas of their devices, the output resistance and the
-   input capacitance by AC runs, and V(IBIAS) at 8, 10 and 12 uA.
+   input capacitance by AC runs, and V(IBIAS) at 8, 10 and 12 uA. The fit copies the replicas
+   from the schematic's device lines into `build/views/fit_replicas.spice`, so that they follow
+   `ota/sizes.tcl`.
 3. The tail's shape by least squares on the sweep. alpha and gamma from the ac bench at four
    input levels, 0.3 and 0.2 V under and 0.6 and 0.7 V over the level where the tail has dropped
    10 %, so that they stay clear of the levels the test holds.
@@ -74,30 +76,31 @@ benches and the same `signoff sim` calls, at tt and at ss_cold. Each tolerance i
 The starved levels are 0.2 and 0.4 V above the level where the transistor level's tail current
 has dropped 10 % from its value at 1.0 V, 1.387 V at tt and 1.336 V at ss_cold. The step runs a
 follower from 1.5 V to 2.6 V (`views/step_bench.sp`), and the follower case drives 2 Vpp at
-10 kHz around 1.5 V (`views/follower_bench.sp`). Run: `make test` on 2026-12-25.
+10 kHz around 1.5 V (`views/follower_bench.sp`). Run: tests/model.test alone in Magic's interpreter on 2026-12-25, with Rz at 3.41 kohm.
 
 | case | tolerance | tt model | tt transistor level | ss_cold model | ss_cold transistor level |
 |---|---|---|---|---|---|
-| open-loop gain, dB | 1 dB | 73.454 | 73.452 | 72.669 | 72.670 |
-| GBW, MHz | 10 % | 16.983 | 16.976 | 18.834 | 18.835 |
-| open-loop phase margin, deg | 5 deg | 71.84 | 71.851 | 75.94 | 75.944 |
-| rising slew, V/us | 15 % | 13.244 | 13.246 | 12.361 | 12.357 |
-| falling slew, V/us | 15 % | 17.136 | 17.137 | 16.590 | 16.589 |
+| open-loop gain, dB | 1 dB | 73.451 | 73.452 | 72.671 | 72.670 |
+| GBW, MHz | 10 % | 17.436 | 17.435 | 19.479 | 19.479 |
+| open-loop phase margin, deg | 5 deg | 76.276 | 76.278 | 80.604 | 80.611 |
+| rising slew, V/us | 15 % | 13.361 | 13.363 | 12.506 | 12.507 |
+| falling slew, V/us | 15 % | 17.394 | 17.397 | 16.831 | 16.830 |
 | swing low, V | 50 mV | 0.27885 | 0.27885 | 0.26767 | 0.26767 |
 | swing high, V | 50 mV | 3.1069 | 3.1069 | 3.1218 | 3.1218 |
-| GBW at the first starved level, MHz | 10 % | 15.130 | 14.999 | 16.648 | 16.444 |
-| GBW at the second starved level, MHz | 10 % | 14.452 | 14.151 | 15.756 | 15.336 |
-| step's slew from 10 % to 50 %, V/us | 15 % | 10.507 | 11.921 | 8.712 | 10.169 |
-| step's OUT after 2 us, V | 50 mV | 2.5738 | 2.5502 | 2.3758 | 2.3595 |
-| follower's top, V | 50 mV | 2.4994 | 2.5008 | 2.4808 | 2.4280 |
+| GBW at the first starved level, MHz | 10 % | 15.424 | 15.323 | 17.063 | 16.886 |
+| GBW at the second starved level, MHz | 10 % | 14.703 | 14.439 | 16.093 | 15.680 |
+| step's slew from 10 % to 50 %, V/us | 15 % | 10.616 | 12.206 | 8.767 | 10.413 |
+| step's OUT after 2 us, V | 50 mV | 2.5717 | 2.5500 | 2.3769 | 2.3593 |
+| follower's top, V | 50 mV | 2.4993 | 2.5008 | 2.4788 | 2.4280 |
 | follower's bottom, V | 50 mV | 0.4998 | 0.49973 | 0.49998 | 0.49996 |
 
 The first seven cases are the fit's own targets, so they show that the fitted model reproduces
-them. The six starved cases are not fitted. The model is too starved on the step, 11.9 % slow at
-tt and 14.3 % at ss_cold, and too little starved at the follower's top at ss_cold, where it misses
-the tolerance by 2.8 mV. That case stands as a listed miss in `tests/misses.txt`.
+them. The six starved cases are not fitted. The model is too starved on the step, 13.0 % slow at
+tt and 15.8 % at ss_cold, and too little starved at the follower's top at ss_cold. Both cases at
+ss_cold miss their tolerance, the step by 0.8 % and the top by 0.8 mV, and stand as listed misses
+in `tests/misses.txt`.
 
 `tests/faults/model_no_tail.patch` deletes the model's tail term. The test applies it to a copy,
 compiles the copy and runs the starved cases again. Without the tail term, the model misses both
-starved GBW cases at tt (13.2 % and 20.0 % off), and all five starved cases at ss_cold, so the
+starved GBW cases at tt (13.8 % and 20.8 % off), and all five starved cases at ss_cold, so the
 test catches it at both corners.

@@ -131,33 +131,35 @@ Where the layout differs from the schematic's device lines, LVS matches the size
 
 Run: `signoff run signoff/neuron.toml` on 2026-12-25 (signoff 1.6c), with capacitance
 extracted, at 18 corners. DRC (the KLayout deck and Magic's full rules) finds no error, LVS
-matches with pins and sizes, and rate_span is met at every corner, 94.97 at the least, on the
+matches with pins and sizes, and rate_span is met at every corner, 94.94 at the least, on the
 extracted layout. The schematic columns are `signoff sim signoff/neuron.toml rate --schematic`
-on the same day.
+on the same day. Both runs are of the OTA with Rz at 3.41 kohm. The Cint columns are from the
+first sign-off of the neuron's layout and were not run again, since Rz lies outside the
+integrator's capacitor. The dead time is 1 / f_high - Cint dV / 500 nA with them.
 
 | corner | span | span, schematic | INL, % | INL, schematic | f_low, kHz | f_high, kHz | Cint, pF | Cint, schematic | dead time, ns | dead time, schematic |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 95.85 | 96.17 | 0.554 | 0.529 | 1.938 | 185.8 | 2.149 | 2.126 | 225 | 205 |
-| tt_cold | 95.93 | 96.25 | 0.543 | 0.522 | 1.938 | 186 | 2.149 | 2.126 | 221 | 201 |
-| tt_hot | 95.50 | 96.09 | 0.565 | 0.538 | 1.943 | 185.6 | 2.143 | 2.126 | 245 | 210 |
-| ss | 95.81 | 96.13 | 0.557 | 0.533 | 1.938 | 185.7 | 2.149 | 2.126 | 228 | 208 |
-| ss_cold | 95.89 | 96.25 | 0.548 | 0.523 | 1.938 | 185.9 | 2.149 | 2.127 | 223 | 201 |
-| ss_hot | 95.46 | 96.06 | 0.565 | 0.541 | 1.943 | 185.5 | 2.143 | 2.126 | 248 | 212 |
-| ff | 95.90 | 96.31 | 0.547 | 0.526 | 1.938 | 185.8 | 2.149 | 2.129 | 223 | 198 |
-| ff_cold | 96.01 | 96.30 | 0.537 | 0.518 | 1.938 | 186 | 2.149 | 2.127 | 217 | 198 |
-| ff_hot | 95.57 | 96.14 | 0.554 | 0.535 | 1.943 | 185.7 | 2.144 | 2.127 | 241 | 207 |
-| sf | 95.83 | 96.12 | 0.555 | 0.531 | 1.938 | 185.7 | 2.149 | 2.125 | 227 | 208 |
-| sf_cold | 95.91 | 96.27 | 0.545 | 0.525 | 1.938 | 185.9 | 2.149 | 2.127 | 222 | 200 |
-| sf_hot | 95.51 | 96.06 | 0.566 | 0.540 | 1.943 | 185.5 | 2.144 | 2.126 | 244 | 211 |
-| fs | 95.88 | 96.22 | 0.545 | 0.525 | 1.938 | 185.8 | 2.149 | 2.127 | 224 | 203 |
-| fs_cold | 95.96 | 96.27 | 0.538 | 0.516 | 1.938 | 186 | 2.149 | 2.126 | 220 | 200 |
-| fs_hot | 95.57 | 96.18 | 0.555 | 0.532 | 1.942 | 185.6 | 2.144 | 2.128 | 241 | 205 |
-| ss_hot_rclow | 94.97 | 95.57 | 0.635 | 0.607 | 2.231 | 211.9 | 1.867 | 1.849 | 240 | 208 |
-| fs_hot_rclow | 95.04 | 95.62 | 0.624 | 0.600 | 2.231 | 212 | 1.867 | 1.848 | 236 | 205 |
-| ss_hot_rchigh | 95.86 | 96.48 | 0.509 | 0.482 | 1.705 | 163.5 | 2.442 | 2.427 | 256 | 215 |
+| tt | 95.89 | 96.16 | 0.551 | 0.527 | 1.937 | 185.8 | 2.149 | 2.126 | 225 | 205 |
+| tt_cold | 95.96 | 96.24 | 0.534 | 0.518 | 1.938 | 186 | 2.149 | 2.126 | 219 | 201 |
+| tt_hot | 95.53 | 96.10 | 0.561 | 0.538 | 1.943 | 185.6 | 2.143 | 2.126 | 245 | 211 |
+| ss | 95.80 | 96.13 | 0.556 | 0.536 | 1.938 | 185.7 | 2.149 | 2.126 | 228 | 208 |
+| ss_cold | 95.91 | 96.14 | 0.547 | 0.524 | 1.938 | 185.9 | 2.149 | 2.127 | 223 | 200 |
+| ss_hot | 95.46 | 96.07 | 0.566 | 0.541 | 1.943 | 185.5 | 2.143 | 2.126 | 248 | 212 |
+| ff | 95.88 | 96.28 | 0.545 | 0.527 | 1.938 | 185.9 | 2.149 | 2.129 | 223 | 197 |
+| ff_cold | 95.94 | 96.35 | 0.533 | 0.516 | 1.939 | 186 | 2.149 | 2.127 | 218 | 197 |
+| ff_hot | 95.56 | 96.17 | 0.555 | 0.534 | 1.943 | 185.7 | 2.144 | 2.127 | 241 | 207 |
+| sf | 95.82 | 96.15 | 0.554 | 0.532 | 1.938 | 185.7 | 2.149 | 2.125 | 226 | 209 |
+| sf_cold | 95.91 | 96.22 | 0.547 | 0.519 | 1.938 | 185.9 | 2.149 | 2.127 | 221 | 199 |
+| sf_hot | 95.48 | 96.07 | 0.565 | 0.542 | 1.943 | 185.5 | 2.144 | 2.126 | 244 | 212 |
+| fs | 95.88 | 96.25 | 0.546 | 0.526 | 1.938 | 185.8 | 2.149 | 2.127 | 224 | 202 |
+| fs_cold | 95.97 | 96.37 | 0.539 | 0.516 | 1.938 | 186 | 2.149 | 2.126 | 219 | 200 |
+| fs_hot | 95.54 | 96.15 | 0.558 | 0.533 | 1.943 | 185.6 | 2.144 | 2.128 | 242 | 205 |
+| ss_hot_rclow | 94.94 | 95.56 | 0.637 | 0.610 | 2.232 | 211.9 | 1.867 | 1.849 | 239 | 207 |
+| fs_hot_rclow | 95.11 | 95.64 | 0.623 | 0.601 | 2.23 | 212.1 | 1.867 | 1.848 | 235 | 206 |
+| ss_hot_rchigh | 95.91 | 96.52 | 0.507 | 0.491 | 1.705 | 163.5 | 2.442 | 2.427 | 256 | 216 |
 
-The wiring between VMEM and SYN adds about 23 fF to Cint, and the dead time grows by 20 to 41
-ns. At tt, f_low on the schematic is 1.9585 kHz against 1.9603 kHz for I / (Cint dV) with Cint
+The wiring between VMEM and SYN adds about 23 fF to Cint, and the dead time grows by 17 to 40
+ns. At tt, f_low on the schematic is 1.9593 kHz against 1.9603 kHz for I / (Cint dV) with Cint
 from a separate run of the kit's MiM model (tests/neuron.test, neuron-rate-low-hand).
 
 In `bash .ci/run` on a clean clone of commit ea9e00a, pinned to 2 cores with no other run on
@@ -168,10 +170,12 @@ within the 15 minutes that the plan gives it. The whole CI run took 37 min 2 s.
 
 `benches/neuron_reset.sp` starts VMEM at VTH and SYN at VREF with no input, raises RESET at
 10 ns, and prints the time for VMEM to come back within 1 % of VTH - VREF, 12 mV, of VREF, and
-VMEM - VREF when T_RESET has passed. On the extracted layout the reset takes 88.3 ns at the
-least (fs_hot_rclow) and 103.2 ns at the most (ss_hot_rchigh), and VMEM is within 0.8 mV of
-VREF at the end of T_RESET at every corner (tests/neuron.test, neuron-reset, which prints every corner). T_RESET is
-therefore 150 ns, 47 ns over the slowest corner's reset, and T_REFRACTORY is the same 150 ns.
+VMEM - VREF when T_RESET has passed. On the extracted layout, with the OTA's Rz at 3.41
+kohm, the reset takes 86.2 ns at the least (fs_hot_rclow) and 99.7 ns at the most
+(ss_hot_rchigh), and VMEM is within 0.8 mV of VREF at the end of T_RESET at every corner
+(tests/neuron.test, neuron-reset, which prints every corner). T_RESET is therefore 150 ns, 50 ns
+over the slowest corner's reset, and T_REFRACTORY is the same 150 ns. With the former Rz of 2.69
+kohm the slowest reset took 103.2 ns.
 An earlier T_RESET of 120 ns left 17 ns.
 
 ## The supply bench

@@ -14,14 +14,14 @@ LEF, Verilog-A model and datasheet). The cases of the second review are answered
 | DR3 | a device primitive has a port B and no tap | every mirror and pair cell is drawn in a closed guard ring (`ring 1`) carrying B on its metal1, every single-row cell and every poly resistor in a ring carrying its body port; `make check-guardrings` finds each ring closed with contacts at the drawn pitch, its li and metal1 loops closed over the contacts, mcons at the contact pitch, an n-tap ring inside n-well and a p-tap ring out of it, the body port labelled on the ring's metal1, each transistor inside a ring of its body's type and each poly resistor inside a p-tap ring (tests/guardring.test); 40 damaged copies of the ringed cells, seed 20261225, are all caught (tests/guardring_draw.test, a score that does not gate); signoff's lvs and pex pass on all seventeen cells | answered for every device primitive; the MiM array has no device in the substrate and no ring |
 | DR4 | dummies tied to the rail short the row ends | `fetrow check` gives a dummy one net on gate, source and drain and refuses it beside another net (tests/dummies.test: dummy-beside-drain, dummy-tied-elsewhere, dummy-right-end-elsewhere); mirror rows end on the source (mirror-rows-end-on-source); the extracted dummies have every terminal on S (tests/geometry.test, CELL-branches); lvs passes; the pair's dummies take TAIL and a dummy tied to the rail is refused (tests/diffpair.test); a resistor's dummies stand on poly of their own with both heads on dummy_net, and the extracted dummies have both ends there (tests/polyres.test, polyres-CELL-segments) | answered for the mirror, the pair and the poly resistor |
 | DR5 | layout fault patches never reach the built layout | the Makefile uses relative paths; every OTA fault in `signoff/ota.toml` patches `ota/layout.tcl` with `build = "make layout"`, which rebuilds the layout in signoff's copy; all eight entries are caught (docs/layout.md, planted faults), and the primitives' `guardring_tap_row` patches `hyaprim/guardring.tcl` and rebuilds with `make build` | answered |
-| DR6 | phase margin below 55 deg with low passives at 125 C | the three crossed corners are in the locked limits; `signoff run signoff/ota.toml` holds the phase_margin row by the loop probe on the extracted layout at all 18 corners: 57.88 deg at ss_hot_rclow, the worst (62.24 deg on the schematic); the wiring capacitance on O1, D1 and TAIL takes most of the difference (docs/layout.md) | answered, with 2.9 deg to spare |
+| DR6 | phase margin below 55 deg with low passives at 125 C | the three crossed corners are in the locked limits; `signoff run signoff/ota.toml` holds the phase_margin row by the loop probe on the extracted layout at all 18 corners: 60.92 deg at ss_hot_rclow, the worst (65.41 deg on the schematic), with Rz at 3.41 kohm; the wiring capacitance on O1, D1 and TAIL takes most of the difference; over 300 samples at ss_hot_rclow the least is 57.54 deg (tests/ota_pm_mismatch.test, docs/layout.md) | answered, with 5.9 deg to spare |
 | DR7 | the DC-only loop ties OUT to the input | the ac, swing, icmr, cmrr, psrr and noise benches hold INN at a source and include one servo into INP, `benches/servo.sp`, with none of its elements of their own (tests/ota_benches.test, ota-servo-file, ota-servo-on-inp); the swing edges do not move when INN moves from 0.8 to 1.2 V at tt (0.279 and 3.107 V both times, tests/ota_swing.test, ota-swing-common-mode) | answered |
-| DR8 | Cc opened is not caught, or its run crashes | `rshunt=1e12` is in `[spice] options` of both configurations; both phase margins come from the unwrapped phase at the first 0 dB crossing, swept to 10 GHz; with Cc removed from a copy of the schematic the benches print -42.5 deg (ac) and -43.4 deg (loop) (tests/ota_benches.test); the layout fault `cc_open_pm` reads -50.06 deg at ss_cold and `cc_open_lvs` fails LVS (docs/layout.md) | answered |
+| DR8 | Cc opened is not caught, or its run crashes | `rshunt=1e12` is in `[spice] options` of both configurations; both phase margins come from the unwrapped phase at the first 0 dB crossing, swept to 10 GHz; with Cc removed from a copy of the schematic the benches print -42.5 deg (ac) and -43.4 deg (loop) (tests/ota_benches.test); the layout fault `cc_open_pm` reads -49.97 deg at ss_cold and `cc_open_lvs` fails LVS (docs/layout.md) | answered |
 | DR9 | the OTA sign-off overruns its time | `make signoff` prints each configuration's elapsed time: the OTA's took 105 to 126 s on 8 cores and 428 s in the CI run pinned to 2 cores (docs/layout.md); `make bench-times` times each bench once at ss_cold on one core on the extracted netlist: less the 3.6 s of each call's own extraction and model loading, slew 4.8 s and swing 4.3 s (48 runs, budget 6 s), icmr 6.9 s (18 runs, budget 10 s) (docs/benches.md); with wire resistance extracted too the sign-off took 18 to 21 minutes on 8 cores, so CI extracts capacitance only and `make signoff-rc` runs the other | answered |
 | DR10 | the THD bench drives the input above the pair's range | `benches/ota_thd.sp` at 18 corners on the adopted sizes: THD -66.79 dB worst on the schematic at sf_cold, where the follower's input reaches 2.2 V past the tail's saturation edge of 1.953 V (icmr bench); -69.8 dB at ss_cold, -74.0 dB or better elsewhere; the first offset attempt (C2) missed it at the bottom of the swing at fs_hot, and the adopted sizes were chosen to hold it (docs/sizing.md, section 5); on the extracted layout -67.18 dB worst, at sf_cold (docs/layout.md) | answered: the stretch row is met at every corner |
 | DR11 | a committed datasheet can never equal a fresh build | `make test` writes the datasheet after `signoff run` and compares its figures with the committed copy, leaving out each run's stamp and date (`make datasheet-check`); the datasheet names its run by signoff's version, the configuration, the digest of report.json's inputs and the date | answered |
 | DR12 | plan steps larger than three-hour issues | the issues: one step or less each (issues 2 to 5 take steps 1 to 4) | answered |
-| DR13 | two OTA faults do not cross the phase-margin row | on the extracted layout of the adopted sizes M6 at a quarter width reads 51.05 deg at ss_hot_rclow and Rz shorted 44.41 deg at fs_hot_rclow, both under 55 deg, and each also fails LVS as a second entry (docs/layout.md, planted faults); the design was not weakened | answered |
+| DR13 | two OTA faults do not cross the phase-margin row | on the extracted layout of the adopted sizes M6 at a quarter width reads 54.17 deg at ss_hot_rclow and Rz shorted 44.40 deg at fs_hot_rclow, both under 55 deg, and each also fails LVS as a second entry (docs/layout.md, planted faults); the design was not weakened | answered |
 | DR14 | the schematic's mismatch ignores m | `ota/schematic.tcl` and the library's netlist writer write `mult` equal to `m` on every transistor and on Cc's units; over 30 fixed-seed samples at tt the OTA writer's pair reads an offset sigma of 1.37 mV against 1.22 mV for the extracted pair cell of its size, hp_pair_p100, and written with m alone 6.11 mV (tests/ota_benches.test, ota-pair-mismatch-schematic, ota-pair-mismatch-m-only) | answered |
 | DR15 | the sizing script's `signoff sim` calls simulate the adopted schematic and share one folder | `ota/sizing.tcl` runs the six benches with one `signoff sim signoff/ota.toml ... --schematic -D schematic=PATH --out DIR` an attempt, in the attempt's own folder, and fails unless every run folder's copied netlist holds the attempt's device lines (tests/sizing.test: a wrong device, a device fewer and a missing run folder fail) | answered |
 | DR16 | the icmr bench's tail figures cannot be read after extraction | `benches/ota_icmr.sp` reads the tail from a bench replica of M5 driven from IBIAS and V(TAIL), never from a device inside hp_ota; it equals M5's own figures within 5 mV on the schematic at tt (tests/ota_swing.test, ota-icmr-tail-replica), and the bench prints both tail figures at all 18 corners on the extracted layout | answered |
@@ -31,4 +31,14 @@ LEF, Verilog-A model and datasheet). The cases of the second review are answered
 | DR20 | the budget lines do not hold against measured times | the OTA's faults timed again in `bash .ci/run` on a clean clone of commit ea9e00a pinned to 2 cores with no other run on the machine: 64 s of the OTA's 425 s sign-off, and 37 min 2 s for the whole run ("Layout of hp_ota", planted faults); one rate run at ss_cold takes 27.5 s on one core on the extracted layout, written in the deck's header, and the neuron's whole sign-off with its five faults 665 s in the same 2-core run, within the plan's 15 minutes ("The integrate-and-fire neuron, hp_neuron") | answered |
 | DR21 | the datasheet check compares figures that CI never makes | the figures made outside CI are result files in `docs/results/`, written by the make target that ran them (`make crossings`, `make schematic-figures`, `make mc N=300`), each with a first line naming the command, signoff's version and the digest of the design's inputs (`scripts/design_digest.sh`); `views/datasheet.py` fails on a missing, garbled, stale or wrongly stamped file and names the command that renews it (tests/test_datasheet.py: test_result_missing, test_result_garbled_stamp, test_result_garbled_row, test_result_stale, test_result_other_command); `make test` writes the datasheet again after the sign-off and compares its figures, not its stamps and dates, with `docs/hp_ota_datasheet.md` (`make datasheet-check`, tests/test_datasheet.py: test_compare) | answered |
 | DR22 | the neuron's supply bench measures a railed integrator | `benches/neuron_supply.sp` holds RESET high with no input, so VMEM sits at VREF (0.9993 to 1.0000 V over the corners); on the extracted layout it reads 142.4 to 154.4 uA, 147.6 uA at tt, against 128.5 uA by hand from the OTA's 108.5 uA and the comparator's two 10 uA branches, within the test's 20 % (tests/neuron.test, neuron-supply-hand), the difference being the 0.6 um current sources' output conductance at VREF; the rate bench prints the mean current over the last two periods at 500 nA, 139.2 uA at tt ("The integrate-and-fire neuron, hp_neuron") | answered |
-| DR23 | the Verilog-A model's starved-tail test cannot fail | `tests/model.test` holds the model to the extracted OTA at tt and ss_cold where the tail starves: open-loop GBW 0.2 and 0.4 V above the 10 % tail drop within 10 % (0.9 and 2.1 % off at tt, 1.2 and 2.7 % at ss_cold), the follower's step from 1.5 to 2.6 V within 15 % (11.9 and 14.3 % slow), OUT at the step's end and the 2 Vpp follower's top within 50 mV (one miss, 52.8 mV at ss_cold, listed); the deliberate test bug patch `tests/faults/model_no_tail.patch` deletes the tail term, and the patched model misses the starved GBW by 13.2 and 20.0 % at tt and all five starved cases at ss_cold ("Behavioural model of hp_ota") | answered, with one listed miss |
+| DR23 | the Verilog-A model's starved-tail test cannot fail | `tests/model.test` holds the model to the extracted OTA at tt and ss_cold where the tail starves: open-loop GBW 0.2 and 0.4 V above the 10 % tail drop within 10 % (0.7 and 1.8 % off at tt, 1.0 and 2.6 % at ss_cold), the follower's step from 1.5 to 2.6 V within 15 % (13.0 % slow at tt, and 15.8 % at ss_cold, a listed miss), OUT at the step's end and the 2 Vpp follower's top within 50 mV (one miss, 50.8 mV at ss_cold, listed); the deliberate test bug patch `tests/faults/model_no_tail.patch` deletes the tail term, and the patched model misses the starved GBW by 13.8 and 20.8 % at tt and all five starved cases at ss_cold ("Behavioural model of hp_ota") | answered, with two listed misses |
+
+## Weaknesses found by probes and by reasoning
+
+Each weakness that a probe or a line of reasoning found in the design or in the project's own
+checks has its case written as a test in `make test`.
+
+| case | test | state |
+|---|---|---|
+| the phase margin under mismatch at ss_hot_rclow: with Rz at 2.69 kohm, 2 of 300 samples read under 55 deg on the extracted layout (54.31 deg the least) | tests/ota_pm_mismatch.test, ota-pm-mismatch-rclow: the loop bench over 300 fixed-seed samples at ss_hot_rclow on the extracted layout, each held at 55 deg or more; the split by device group (`make pm-split`) and the three attempts are in "Layout of hp_ota", section "Phase margin under mismatch" | mended: Rz at 3.41 kohm, 57.54 deg the least of 300 |
+| the model fit's replicas of M5, M7, Cc and Rz were typed into `views/fit_bench.sp`, so the change of Rz left the fitted rz at the former 2.7 kohm | `views/fit.py` copies them from the schematic's device lines; tests/test_fit.py holds the copy to the schematic, fails on a missing, garbled or misnumbered device line, and holds the replicas' Rz segments to `ota/sizes.tcl` (test_replicas_follow_the_committed_sizes) | mended: the fitted rz is 3.51 kohm at tt |

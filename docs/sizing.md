@@ -48,7 +48,7 @@ The attempt writes its schematic to `build/a1/hp_ota.spice` and its bench runs t
 Run: sections 3 and 4 are from one run of `make sizing` (`tclsh ota/sizing.tcl -jobs 8 -signoff
 signoff`) on 2026-12-25, on an 8-core machine, with signoff 1.6c, ngspice 45 and sky130A under
 /opt/pdk. It ran the benches ac, loop, supply, slew, swing and icmr (`benches/ota_*.sp`) on
-`build/spice/hp_ota.spice` at the 18 corners, without mismatch samples, and took 14 s. The
+`build/spice/hp_ota.spice` at the 18 corners, without mismatch samples, and took 17 s beside other runs. The
 swing and input-range attempts of section 5 were run earlier with the script's former benches,
 each over all 18 corners. The offset attempts of section 5 (C0 to C4) were run the same day
 with the script and the signoff benches, each in a folder of its own under `build/study`.
@@ -67,7 +67,7 @@ bias branch:
 | M8 : M5 : M7 | PMOS mirror of Ibias: diode, tail (I5 = 20 uA), second-stage source (I7 = 60 uA) | 9.6/0.6 x 1 : 2 : 6 |
 | M9, M10, Rb | cascode bias: M9 (9.6/0.6 x 1) sources Ibias into Rb and the diode M10 (4/1 x 4, M11's current density), VB = VGS10 + Ibias Rb | Rb 15 kohm, 4 x res_high_po_1p41 l 15.19 |
 | M6 | second stage, no cascode on M7 | 4/0.5 x 18 |
-| Rz, Cc | nulling resistor and Miller capacitor, O1 to OUT, Cc's top plate on Rz | Rz 2.69 kohm, 4 x res_high_po_1p41 l 1.82; Cc 1.225 pF, 16 x cap_mim_m3_1 6 x 6 um |
+| Rz, Cc | nulling resistor and Miller capacitor, O1 to OUT, Cc's top plate on Rz | Rz 3.41 kohm, 4 x res_high_po_1p41 l 2.6; Cc 1.225 pF, 16 x cap_mim_m3_1 6 x 6 um |
 
 Why the cascoded load and a short second stage: the output window is set by the second
 stage's output conductance, gds6 + gds7, against its own minimum. A long M6 and M7 give the gain
@@ -108,7 +108,7 @@ tt. The offset bench reads -0.31 mV at tt and -0.75 to +0.03 mV over the 18 corn
 | slew | 16.3 V/us | 12 V/us aimed | | I5 / Cc |
 | output slew | 18.6 V/us | 12 V/us aimed | | I7 / (CL + Cc) |
 | supply | 100 uA, 330 uW | 250 uA | +150 uA | VDD (Ibias + I5 + I7 + I9) |
-| Rz | 2.69 kohm | | | (1/gm6)(1 + CL/Cc): the zero on the second pole |
+| Rz | 3.41 kohm | | | (1/gm6)(1 + CL/(k Cc)), k = 0.7: the zero below the second pole |
 | Rb | 15 kohm | | | VDS4 / Ibias |
 
 ## 3. Figures at 18 corners (the specification's binding rows, on the schematic)
@@ -132,40 +132,40 @@ drives. The other columns are printed only.
 
 | corner | gain dB | GBW MHz | PM deg | PM ac deg | SR+ V/us | SR- V/us | Idd uA | swing_low V | swing_high V | input top V | tail -10 % V | cm_low V | cm_high V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 73.43 | 17.62 | 74.0 | 74.5 | 15.32 | 15.22 | 108.4 | 0.279 | 3.107 | 2.121 | 1.394 | 0.041 | 2.725 |
-| tt_cold | 74.89 | 20.02 | 78.2 | 79.0 | 14.68 | 15.04 | 105.7 | 0.283 | 3.129 | 2.037 | 1.339 | 0.000 | 2.397 |
-| tt_hot | 71.31 | 15.33 | 69.5 | 69.6 | 16.05 | 15.44 | 112.0 | 0.283 | 3.070 | 2.243 | 1.469 | 0.175 | 2.962 |
-| ss | 71.15 | 17.18 | 73.7 | 74.0 | 14.99 | 14.84 | 106.5 | 0.264 | 3.099 | 2.079 | 1.399 | 0.000 | 2.688 |
-| ss_cold | 72.63 | 19.50 | 77.8 | 78.5 | 14.33 | 14.64 | 103.8 | 0.264 | 3.122 | 1.994 | 1.343 | 0.000 | 2.500 |
-| ss_hot | 69.23 | 14.94 | 69.2 | 69.2 | 15.73 | 15.05 | 110.0 | 0.271 | 3.062 | 2.201 | 1.475 | 0.047 | 2.791 |
-| ff | 72.99 | 18.11 | 74.5 | 75.0 | 15.70 | 15.65 | 110.5 | 0.279 | 3.111 | 2.167 | 1.389 | 0.028 | 2.759 |
-| ff_cold | 74.50 | 20.64 | 78.7 | 79.6 | 15.06 | 15.47 | 107.8 | 0.286 | 3.133 | 2.082 | 1.335 | 0.000 | 2.497 |
-| ff_hot | 70.75 | 15.72 | 70.0 | 70.2 | 16.41 | 15.86 | 114.2 | 0.275 | 3.073 | 2.289 | 1.463 | 0.166 | 2.881 |
-| sf | 73.61 | 16.91 | 73.9 | 74.3 | 14.56 | 14.60 | 105.7 | 0.275 | 3.107 | 2.037 | 1.380 | 0.000 | 2.641 |
-| sf_cold | 75.10 | 19.09 | 77.9 | 78.7 | 13.86 | 14.35 | 102.9 | 0.279 | 3.129 | 1.953 | 1.325 | 0.000 | 2.431 |
-| sf_hot | 71.18 | 14.77 | 69.5 | 69.6 | 15.31 | 14.87 | 109.4 | 0.268 | 3.066 | 2.159 | 1.454 | 0.000 | 2.809 |
-| fs | 73.13 | 18.40 | 74.2 | 74.7 | 16.11 | 15.89 | 111.2 | 0.283 | 3.107 | 2.205 | 1.408 | 0.237 | 2.622 |
-| fs_cold | 74.60 | 21.06 | 78.5 | 79.4 | 15.54 | 15.77 | 108.6 | 0.286 | 3.129 | 2.120 | 1.352 | 0.163 | 2.572 |
-| fs_hot | 71.08 | 15.90 | 69.6 | 69.7 | 16.82 | 16.05 | 114.8 | 0.290 | 3.073 | 2.327 | 1.484 | 0.366 | 2.975 |
-| ss_hot_rclow | 68.93 | 16.60 | 62.2 | 61.7 | 18.24 | 17.13 | 110.1 | 0.271 | 3.062 | 2.201 | 1.475 | 0.044 | 2.831 |
-| fs_hot_rclow | 70.72 | 17.64 | 62.4 | 62.0 | 19.47 | 18.24 | 114.9 | 0.286 | 3.073 | 2.327 | 1.484 | 0.378 | 3.031 |
-| ss_hot_rchigh | 69.44 | 13.42 | 75.4 | 75.8 | 13.66 | 13.32 | 110.0 | 0.271 | 3.062 | 2.201 | 1.475 | 0.050 | 2.950 |
+| tt | 73.43 | 18.14 | 78.1 | 79.1 | 15.49 | 15.41 | 108.4 | 0.279 | 3.107 | 2.121 | 1.394 | 0.040 | 2.726 |
+| tt_cold | 74.89 | 20.83 | 82.5 | 84.0 | 14.89 | 15.23 | 105.7 | 0.283 | 3.129 | 2.037 | 1.339 | 0.000 | 2.379 |
+| tt_hot | 71.31 | 15.65 | 73.5 | 74.0 | 16.15 | 15.63 | 112.0 | 0.283 | 3.070 | 2.243 | 1.469 | 0.173 | 2.965 |
+| ss | 71.15 | 17.62 | 77.7 | 78.5 | 15.14 | 15.01 | 106.5 | 0.264 | 3.099 | 2.079 | 1.399 | 0.000 | 2.684 |
+| ss_cold | 72.63 | 20.18 | 82.0 | 83.4 | 14.53 | 14.81 | 103.8 | 0.264 | 3.122 | 1.994 | 1.343 | 0.000 | 2.388 |
+| ss_hot | 69.23 | 15.23 | 73.0 | 73.4 | 15.81 | 15.22 | 110.0 | 0.271 | 3.062 | 2.201 | 1.475 | 0.047 | 2.698 |
+| ff | 72.99 | 18.69 | 78.7 | 79.7 | 15.89 | 15.85 | 110.5 | 0.279 | 3.111 | 2.167 | 1.389 | 0.026 | 2.768 |
+| ff_cold | 74.50 | 21.52 | 83.1 | 84.7 | 15.30 | 15.68 | 107.8 | 0.286 | 3.133 | 2.083 | 1.335 | 0.000 | 2.529 |
+| ff_hot | 70.75 | 16.10 | 74.0 | 74.6 | 16.52 | 16.06 | 114.2 | 0.275 | 3.073 | 2.290 | 1.463 | 0.166 | 2.948 |
+| sf | 73.61 | 17.35 | 77.8 | 78.8 | 14.71 | 14.77 | 105.7 | 0.275 | 3.107 | 2.037 | 1.380 | 0.000 | 2.641 |
+| sf_cold | 75.10 | 19.74 | 82.0 | 83.5 | 14.05 | 14.52 | 102.9 | 0.279 | 3.129 | 1.953 | 1.325 | 0.000 | 2.435 |
+| sf_hot | 71.18 | 15.06 | 73.3 | 73.8 | 15.39 | 15.04 | 109.4 | 0.268 | 3.066 | 2.159 | 1.454 | 0.002 | 2.719 |
+| fs | 73.13 | 18.98 | 78.4 | 79.4 | 16.31 | 16.09 | 111.2 | 0.283 | 3.107 | 2.205 | 1.408 | 0.237 | 2.623 |
+| fs_cold | 74.60 | 21.95 | 83.0 | 84.5 | 15.78 | 15.97 | 108.6 | 0.286 | 3.129 | 2.121 | 1.352 | 0.162 | 2.618 |
+| fs_hot | 71.08 | 16.28 | 73.6 | 74.1 | 16.93 | 16.25 | 114.8 | 0.290 | 3.073 | 2.327 | 1.484 | 0.366 | 2.974 |
+| ss_hot_rclow | 68.93 | 16.80 | 65.4 | 65.2 | 18.28 | 17.26 | 110.1 | 0.271 | 3.062 | 2.201 | 1.475 | 0.042 | 2.841 |
+| fs_hot_rclow | 70.72 | 17.89 | 65.7 | 65.7 | 19.54 | 18.40 | 114.9 | 0.286 | 3.073 | 2.327 | 1.484 | 0.377 | 3.075 |
+| ss_hot_rchigh | 69.44 | 13.81 | 79.8 | 80.8 | 13.76 | 13.51 | 110.0 | 0.271 | 3.062 | 2.201 | 1.475 | 0.049 | 2.946 |
 
 Worst corner of each held figure, and its margin:
 
 | row | worst | at | margin |
 |---|---|---|---|
 | gain | 68.93 dB | ss_hot_rclow | +8.9 dB |
-| gbw | 13.42 MHz | ss_hot_rchigh | +3.4 MHz |
-| phase margin | 62.2 deg | ss_hot_rclow | +7.2 deg |
-| slew rise / fall | 13.66 / 13.32 V/us | ss_hot_rchigh | +5.7 / +5.3 V/us |
+| gbw | 13.81 MHz | ss_hot_rchigh | +3.8 MHz |
+| phase margin | 65.4 deg | ss_hot_rclow | +10.4 deg |
+| slew rise / fall | 13.76 / 13.51 V/us | ss_hot_rchigh | +5.8 / +5.5 V/us |
 | supply current | 114.9 uA | fs_hot_rclow | +135 uA |
 | swing_low | 0.290 V | fs_hot | +110 mV |
 | swing_high | 3.062 V | ss_hot | +162 mV |
 | input top | 1.953 V | sf_cold | -247 mV (miss at 10 corners, section 5) |
 
 The swing (DR1) is met at every corner with the window's edges 110 mV and 162 mV beyond the
-limits. The open-loop phase margin is worst at ss_hot_rclow as well, at 61.7 deg. The input
+limits. The open-loop phase margin is worst at ss_hot_rclow as well, at 65.2 deg. The input
 range's low edge (cm_low) reads 0 V at the corners where the gain stays within 6 dB down to the
 end of the icmr bench's range.
 
@@ -177,8 +177,8 @@ runs the 30 samples.
 | figure | relations | ngspice | ratio |
 |---|---|---|---|
 | DC gain, as a ratio | 4916 (73.83 dB) | 4695 (73.43 dB) | 1.047 |
-| GBW | 18.49 MHz | 17.62 MHz | 1.049 |
-| slew, I5 / Cc against the slower transient edge | 16.33 V/us | 15.22 V/us | 1.072 |
+| GBW | 18.49 MHz | 18.14 MHz | 1.019 |
+| slew, I5 / Cc against the slower transient edge | 16.33 V/us | 15.41 V/us | 1.060 |
 | supply current | 100 uA | 108.4 uA | 0.923 |
 
 The gain is predicted at each device's own VDS (tables at VSD2 = 1.28 V and VDS4 = 0.15 V).
@@ -192,9 +192,9 @@ Magic's interpreter on 2026-12-25.
 |---|---|---|---|
 | DC gain at OUT 1.65 V | ac, 73.43 dB | dVout/dVinp of a DC sweep with INP a plain source, 73.43 dB | within 10 % |
 | DC gain at the low edge, 0.279 V | swing's peak less 6 dB, 67.67 dB | the same sweep at that level, 67.71 dB | within 10 % |
-| phase margin, unity-gain frequency | ac, 74.5 deg, 17.62 MHz | INP a plain source at the servo's DC level, 74.5 deg, 17.62 MHz | within 2 deg, 5 % |
+| phase margin, unity-gain frequency | ac, 79.1 deg, 18.14 MHz | INP a plain source at the servo's DC level, 79.1 deg, 18.14 MHz | within 2 deg, 5 % |
 | input range's top | icmr, 2.121 V | hand, VDD - VSG1 - Vdsat5 from the tt tables, 2.087 V | within 0.1 V |
-| input range's top | icmr, 2.121 V | follower at that input, VSD5 - Vdsat5 = 0.29 mV | within 5 mV |
+| input range's top | icmr, 2.121 V | follower at that input, VSD5 - Vdsat5 = -0.32 mV | within 5 mV |
 | tail -10 % level | icmr, 1.394 V | follower at that input, 0.9000 of the tail current at 1.0 V | within 0.01 |
 | systematic offset | relations, -0.378 mV | follower at 1.0 V without mismatch, -0.315 mV | within 25 % |
 
@@ -435,24 +435,34 @@ of `signoff run signoff/ota.toml`, C4 reads -4.44 / +4.30 mV, and its least phas
 probe is 71.1 deg at tt. On the extracted layout the phase margin reads 57.88 deg at
 ss_hot_rclow ("Layout of hp_ota").
 
+### Nulling zero
+
+The nulling zero was then moved below the second pole for the phase margin under mismatch at
+ss_hot_rclow. The target `rz_zero` went from 1 to 0.7, and Rz from 2.69 to 3.41 kohm, with
+segments of 2.6 um in place of 1.82. The attempts R1 to R3 and the choice of R1 are in "Layout
+of hp_ota", section "Phase margin under mismatch". Sections 2 to 4 and the 300 samples below
+are of these sizes, C4 with the new Rz.
+
 ### Mismatch over 300 samples
 
 Run: `make mc N=300` on 2026-12-25, on an 8-core machine with signoff 1.6c, on the adopted
-sizes. It runs every bench with a mismatch row over 300 fixed-seed samples at tt: the OTA's ac,
-loop, slew, supply, swing and offset on the schematic, and the primitives' mirror and pair
-benches on their extracted cells.
+sizes with Rz at 3.41 kohm. It runs every bench with a mismatch row over 300 fixed-seed samples
+at tt on the extracted layouts: the OTA's ac, loop, slew, supply, swing and offset, and the
+primitives' mirror and pair benches on their cells. An earlier run on the schematic of the
+former Rz read 12.45 V/us at the least for the rising slew, where the extracted OTA's TAIL
+capacitance takes part of it ("Layout of hp_ota", section "Post-layout margins").
 
 | row | limit | 300 samples at tt |
 |---|---|---|
-| mc_gain | at least 60 dB | 72.91 to 73.71 dB |
-| mc_gbw | at least 10 MHz | 14.88 to 21.18 MHz |
-| mc_phase_margin | at least 55 deg | 70.96 to 76.77 deg |
-| mc_slew_rise | at least 8 V/us | 12.45 to 19.28 V/us |
-| mc_slew_fall | at least 8 V/us | 12.43 to 19.20 V/us |
-| mc_supply_current | at most 250 uA | 89.9 to 126.4 uA |
-| mc_swing_low | at most 0.4 V | 0.264 to 0.290 V |
+| mc_gain | at least 60 dB | 72.93 to 73.71 dB |
+| mc_gbw | at least 10 MHz | 14.40 to 20.68 MHz |
+| mc_phase_margin | at least 55 deg | 71.16 to 76.96 deg |
+| mc_slew_rise | at least 8 V/us | 10.57 to 16.51 V/us |
+| mc_slew_fall | at least 8 V/us | 13.82 to 21.17 V/us |
+| mc_supply_current | at most 250 uA | 92.9 to 125.6 uA |
+| mc_swing_low | at most 0.4 V | 0.271 to 0.290 V |
 | mc_swing_high | at least 2.9 V | 3.096 to 3.118 V |
-| offset, mean +/- 3 sigma | +/-10 mV | -5.79 to +5.37 mV (sigma 1.86 mV) |
+| offset, mean +/- 3 sigma | +/-10 mV | -5.73 to +5.51 mV (sigma 1.87 mV) |
 | hp_pair_p100 offset, mean +/- 3 sigma | printed | -3.92 to +4.03 mV (sigma 1.32 mV) |
 | hp_pair_p40 offset, mean +/- 3 sigma | printed | -8.22 to +8.43 mV (sigma 2.78 mV) |
 | hp_mirror_n11 ratio error, mean +/- 3 sigma | printed | -7.25 to +7.14 % (sigma 2.40 %) |
@@ -460,7 +470,8 @@ benches on their extracted cells.
 Every OTA sample holds every binding row. tests/ota_offset.test holds the OTA's 300-sample
 offset sigma to a hand value within 25 %: the pair's and the load's threshold mismatch, with
 the Pelgrom slopes of hp_pair_p40 and hp_mirror_n11 from their own 300-sample runs and the
-load weighted by gm3 / gm1, give 1.83 mV (pair 1.24 mV, load 1.34 mV) against 1.86 mV.
+load weighted by gm3 / gm1, give 1.83 mV (pair 1.24 mV, load 1.34 mV). The test holds them to
+the sigma of its own 300 samples of the schematic, 1.86 mV with the former Rz.
 
 ## 6. What was not run
 
