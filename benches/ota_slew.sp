@@ -21,13 +21,22 @@ let n = length(time)
 let ta = time[0,n-2]
 let tb = time[1,n-1]
 
+* The offset before the first step, OUT - INP at 49 ns, sets each edge's target: the input's
+* level plus that offset. An offset over 50 mV, far past any sample's, is an output that does
+* not follow, and then no edge counts as settled.
+let k0 = vecmax((time le 49e-9)*vector(n))
+let offset = v(out)[k0] - v(inp)[k0]
+let follows = abs(offset) le 0.05
+
 * each edge on a waveform that rises through 0.6 and 1.4 V: the falling one on 2 V - V(OUT)
 let start_rise = 50e-9
 let end_rise = 1.05e-6
 let wave_rise = v(out)
+let target_rise = 1.5 + offset
 let start_fall = 1.05e-6
 let end_fall = 2.05e-6
 let wave_fall = 2 - v(out)
+let target_fall = 2 - (0.5 + offset)
 foreach edge rise fall
   let ts = start_$edge
   let te = end_$edge
@@ -57,7 +66,12 @@ foreach edge rise fall
   let c = (ea gt 0.01) ne (eb gt 0.01)
   let tc = ta + (0.01 - ea)/(c*(eb - ea) + 1 - c)*(tb - ta)
   let c = c*(tc gt ts)*(tc le te)
-  let settle_$edge = (vecmax(c*tc + (1 - c)*ts) - ts)*1e9
+  let settled = (vecmax(c*tc + (1 - c)*ts) - ts)*1e9
+
+  * Settling counts only when the final value lies within the band of the target: an output
+  * that never reaches it reads the whole half period.
+  let reached = follows*(abs(y[k] - target_$edge) le 0.01)
+  let settle_$edge = reached ? settled : (te - ts)*1e9
 end
 
 * the slower edge's settling

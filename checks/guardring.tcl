@@ -22,8 +22,9 @@ namespace eval guardring {
     variable mcon viali
     # Body port names: the first that the cell has as a port is the one every ring carries.
     # A poly resistor cell has both, and its B is a resistor end. A cell with neither port is
-    # read as a flattened block. Each of its rings must carry a subcell's label INSTANCE.BODY,
-    # or INSTANCE.B for an instance without INSTANCE.BODY, plain or port.
+    # read as a flattened block. Each of its rings must carry the label INSTANCE.BODY, or
+    # INSTANCE.B for an instance without INSTANCE.BODY, plain or port, of the instance whose
+    # other labels lie inside the ring.
     variable body_ports {BODY B}
 }
 
@@ -577,6 +578,23 @@ proc guardring::wiring {kind rects box h u pitch cell} {
         foreach i $g { if {[on_line [lindex $m1r $i] $cl]} { set on 1; break } }
         if {$on} { foreach i $g { lappend ringm1 [lindex $m1r $i] } }
     }
+    # In a flattened block the ring's label must be the body of the instance it surrounds: the
+    # one whose other labels lie inside the ring.
+    if {$port eq ""} {
+        set inside {}
+        foreach l [dict get $cell labels] {
+            lassign [dict get $l rect] a b c d
+            set x [expr {($a + $c) / 2.0}]; set y [expr {($b + $d) / 2.0}]
+            if {$x <= $hx1 || $x >= $hx2 || $y <= $hy1 || $y >= $hy2} continue
+            if {[regexp {^(.+)\.[^.]+$} [dict get $l text] -> inst]} { dict set inside $inst 1 }
+        }
+        set held {}
+        foreach b $bodies {
+            if {[dict exists $inside [regsub {\.[^.]+$} $b {}]]} { lappend held $b }
+        }
+        set all [llength $bodies]
+        set bodies $held
+    }
     set first ""
     foreach l [dict get $cell labels] {
         if {[dict get $l text] ni $bodies || ($port ne "" && ![dict get $l port])} continue
@@ -584,7 +602,7 @@ proc guardring::wiring {kind rects box h u pitch cell} {
         if {$first eq ""} { set first $l }
     }
     if {$port eq ""} {
-        lappend out "no subcell body label on the ring's metal1 (the block has [llength $bodies], each INSTANCE.[join $body_ports { or INSTANCE.}])"
+        lappend out "no subcell body label on the ring's metal1 (the block has $all, each INSTANCE.[join $body_ports { or INSTANCE.}])"
         return $out
     }
     lassign [dict get $first rect] a b c d

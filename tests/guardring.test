@@ -738,3 +738,12 @@ test guardring-script-exit "the script exits 0 on an intact ring and 1 on a brok
     list [lindex $ok 0] [llength [lindex $ok 1]] [lindex $bad 0] [gr_count [lindex $bad 1] BROKEN] \
         [gr_count [lindex $bad 1] ok] [lindex $none 0]
 } -result {0 1 1 1 1 1}
+
+# A ring of the flattened block must carry the body label of the instance inside it.
+test guardring-ota-other-body "M6's ring carrying M10's body label in place of its own: BROKEN" -body {
+    set l [gr_flat_damaged gr_flat_m6_other_b {
+        lassign [gr_label_at $mag hp_ota_m6_0.B] layer x1 y1 x2 y2
+        gr_relabel $mag hp_ota_m6_0.B "rlabel $layer $x1 $y1 $x2 $y2 0 hp_ota_m10_0.B"
+    }]
+    list [gr_faults $l gr_flat_m6_other_b ptap [gr_ota_frame m6]] [expr {[gr_count $l ok] == [llength [gr_ota_ringed]] - 1}]
+} -match glob -result {{{guardring BROKEN RING: no subcell body label on the ring's metal1 (the block has *, each INSTANCE.BODY or INSTANCE.B)}} 1}

@@ -88,3 +88,12 @@ test ota-slew-nocc-figures "with Cc removed the slew bench still prints every fi
     }
     set missing
 } -result {}
+
+# OUT held at 1.0 V through 10 ohm inside a copy of the schematic: the output never reaches
+# either edge's target, so each edge's settling must read the whole half period.
+set otastuck [ota_write hp_ota_stuck.spice [string map [list ".ends hp_ota" "Rstuck OUT STUCK 10\nVstuck STUCK VSS 1.0\n.ends hp_ota"] [ota_read $otanet]]]
+test ota-slew-stuck-output "an output held in place reads a settling time of the whole half period on both edges" -body {
+    set f [ota_sim slew $otastuck]
+    puts "  slew with OUT held: [join [lmap {k v} $f {string cat "$k $v"}] {, }]"
+    lmap name {settle_rise_ns settle_fall_ns settle_ns} { format %.0f [dict get $f $name] }
+} -result {1000 1000 1000}

@@ -59,6 +59,10 @@ The input steps from 0.5 V to 1.5 V at 50 ns and back at 1.05 us, with 1 ns edge
 edge has 1 us to settle. The slew rate of each edge is read between 10 and 90 % of the step
 (0.6 V and 1.4 V). The settling time runs from the input step to the last crossing of a 10 mV
 band around OUT's value at the end of the half period, and `settle_ns` is the slower edge's.
+The settling counts only when that final value lies within 10 mV of the edge's target, the
+input's level plus the offset OUT - INP read at 49 ns. An offset over 50 mV is an output that
+does not follow. Either way the edge reads the whole half period, 1000 ns, so an output that
+never moves cannot print a short settling time (tests/ota_slew.test, ota-slew-stuck-output).
 The crossings are interpolated from the waveform by vector arithmetic rather than `meas`,
 since a `meas` that finds no crossing voids the run. An output that never reaches a level
 therefore prints a low slew rate instead of nothing. The time step is 0.5 ns.

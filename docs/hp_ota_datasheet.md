@@ -6,7 +6,7 @@ NMOS mirror load, an NMOS common-source second stage, and Miller compensation wi
 resistor, laid out from the hyaprim primitives. It drives a load of up to 2 pF and keeps its
 open-loop gain within 6 dB of its peak from 0.29 V to 3.062 V of output at every corner.
 
-Run: signoff 1.6c, signoff/ota.toml, inputs 5a57b3b2299fb2ce, 2026-12-25.
+Run: signoff 1.6c, signoff/ota.toml, inputs 484791d0c8abab08, 2026-12-25.
 
 ## Pins
 
@@ -87,7 +87,7 @@ under the last column's level where the bandwidth and the slew rate matter.
 ## Post-layout margins
 
 The extracted layout's worst value against the schematic's, at 18 corners.
-Run: `make schematic-figures`, signoff 1.6c, design 4e28b0a428b3b81f.
+Run: `make schematic-figures`, signoff 1.6c, design e4a66d842c1ee55d.
 
 | row | limit | extracted, worst | at | margin | schematic, worst | at | margin | margin taken by the layout |
 |---|---|---|---|---|---|---|---|---|
@@ -104,7 +104,7 @@ Run: `make schematic-figures`, signoff 1.6c, design 4e28b0a428b3b81f.
 
 The binding rows at the crossings of the specification's ranges ("Crossings of the OTA's
 ranges"). The specification holds at 3.3 V only, so a row missed at 3.0 V is written as such.
-Run: `make crossings`, signoff 1.6c, design 4e28b0a428b3b81f.
+Run: `make crossings`, signoff 1.6c, design e4a66d842c1ee55d.
 
 | crossing | corner | VDD | gain, dB | gbw, MHz | phase_margin, deg | slew_rise, V/us | slew_fall, V/us | supply_current, uA | swing_low, V | swing_high, V |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -126,28 +126,28 @@ Run: `make crossings`, signoff 1.6c, design 4e28b0a428b3b81f.
 
 Input offset over 300 fixed-seed samples at tt: mean -0.1102 mV, sigma
 1.87 mV, from -4.91 to 6.325 mV.
-Run: `make mc N=300`, signoff 1.6c, design 4e28b0a428b3b81f.
+Run: `make mc N=300`, signoff 1.6c, design e4a66d842c1ee55d.
 
 ![offset histogram](datasheet/offset.png)
 
 ## Plots
 
 Open-loop gain and phase at tt and at ss_hot_rclow, the corner of the least phase margin, from
-the ac bench. Run: signoff 1.6c, signoff/ota.toml, inputs 5a57b3b2299fb2ce, 2026-12-25.
+the ac bench. Run: signoff 1.6c, signoff/ota.toml, inputs 484791d0c8abab08, 2026-12-25.
 
 ![open-loop Bode plot](datasheet/bode.png)
 
-The unity-gain follower's 1 V step at tt, from the slew bench. Run: signoff 1.6c, signoff/ota.toml, inputs 5a57b3b2299fb2ce, 2026-12-25.
+The unity-gain follower's 1 V step at tt, from the slew bench. Run: signoff 1.6c, signoff/ota.toml, inputs 484791d0c8abab08, 2026-12-25.
 
 ![follower step](datasheet/step.png)
 
 The open-loop gain against the output level at tt, ff_cold, ss_hot, from the swing
-bench's scan. Run: signoff 1.6c, signoff/ota.toml, inputs 5a57b3b2299fb2ce, 2026-12-25.
+bench's scan. Run: signoff 1.6c, signoff/ota.toml, inputs 484791d0c8abab08, 2026-12-25.
 
 ![gain against output level](datasheet/swing.png)
 
 ## Layout
 
-The layout is 7434 um2. Run: signoff 1.6c, signoff/ota.toml, inputs 5a57b3b2299fb2ce, 2026-12-25.
+The layout is 7434 um2. Run: signoff 1.6c, signoff/ota.toml, inputs 484791d0c8abab08, 2026-12-25.
 
 ![layout of hp_ota](datasheet/layout.png)

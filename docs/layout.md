@@ -4,7 +4,10 @@
 `ota/sizes.tcl`, builds one cell for each device group with `hyaprim::build`, places them in the
 top cell `hp_ota` and wires them with `route` alone. It writes `build/mag/hp_ota.mag`, its
 subcells `build/mag/hp_ota_*.mag`, and a flattened copy `build/mag/hp_ota_flat.mag` for the
-guard-ring check. `make` and `make test` include it.
+guard-ring check. `make` and `make test` include it. In the flattened copy each ring must
+carry on its metal1 the body label of the instance it surrounds, the one whose other labels lie
+inside it, so a ring wired to another device's body fails (tests/guardring.test,
+guardring-ota-other-body).
 
 ## Device groups
 
