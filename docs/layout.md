@@ -116,7 +116,9 @@ The phase margin is thinnest at ss_hot_rclow. There the former sizes, with Rz at
 60.53 deg, mean 57.80 deg, sigma 0.956 deg, with samples 111 and 286 under 55 deg (`signoff sim
 signoff/ota.toml loop --corner ss_hot_rclow --samples 300` on commit 146fa3a). The case is
 tests/ota_pm_mismatch.test, which `make test` runs: the loop bench at ss_hot_rclow on the
-extracted layout over the same 300 samples, every one held at 55 deg or more.
+extracted layout over the same 300 samples, every one held at 55 deg or more. In `bash
+.ci/run` on a clean clone of commit 78576c7, pinned to 2 cores with `taskset -c 0,1` and no
+other run on the machine, it took 119.7 s, so CI runs all 300 samples.
 
 `make pm-split` splits the spread by device group on the schematic. Each copy of the schematic
 gives every device outside one group `mult=1e9`, with its `m` unchanged, so that only that
@@ -180,8 +182,8 @@ Each fault is a patch of the layout source `ota/layout.tcl` in `tests/faults/`, 
 and the schematic keep the intended design. signoff's faults check applies it to a copy of the
 project, runs `make layout` there and checks that the named item fails. Run: `signoff run
 signoff/ota.toml` on 2026-12-25, with Rz at 3.41 kohm, every entry caught. In `bash .ci/run` on a clean
-clone of commit ea9e00a, pinned to 2 cores with `taskset -c 0,1` and no other run on the
-machine, the faults check took 64 s of the OTA's 425 s sign-off.
+clone of commit 78576c7, pinned to 2 cores with `taskset -c 0,1` and no other run on the
+machine, the faults check took 80 s of the OTA's 446 s sign-off.
 
 | fault | entry | must fail | result |
 |---|---|---|---|

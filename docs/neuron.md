@@ -162,9 +162,9 @@ The wiring between VMEM and SYN adds about 23 fF to Cint, and the dead time grow
 ns. At tt, f_low on the schematic is 1.9593 kHz against 1.9603 kHz for I / (Cint dV) with Cint
 from a separate run of the kit's MiM model (tests/neuron.test, neuron-rate-low-hand).
 
-In `bash .ci/run` on a clean clone of commit ea9e00a, pinned to 2 cores with no other run on
-the machine, the neuron's sign-off took 665 s, the spec check 228 s and the faults 436 s of it,
-within the 15 minutes that the plan gives it. The whole CI run took 37 min 2 s.
+In `bash .ci/run` on a clean clone of commit 78576c7, pinned to 2 cores with no other run on
+the machine, the neuron's sign-off took 632 s, the spec check 224 s and the faults 407 s of it,
+within the 15 minutes that the plan gives it. The whole CI run took 39 min 48 s.
 
 ## The reset bench
 

@@ -28,7 +28,7 @@ LEF, Verilog-A model and datasheet). The cases of the second review are answered
 | DR17 | the CI budget leaves out the sizing and has no room for the neuron | `make test` runs `make sizes-check` (the committed sizes against a fresh build from the relations, 0.35 s on 8 cores) in place of the 18-corner `make sizing`, and prints each configuration's elapsed time | answered for the sizing; the neuron's share is checked when it is built |
 | DR18 | a fault known to go uncaught holds back every release | every OTA fault is caught by its named row, so none stands as out of reach | answered |
 | DR19 | a planted fault that makes the neuron fire fast turns the rate bench into an hour's run | `benches/neuron_rate.sp` ends each current's transient by a count of FIRE edges (a ripple counter stops it when RESET falls after the fourth), with five expected periods as the cap for a neuron that does not fire; a copy of the schematic without Cint fires at 1.8 to 4.0 MHz, and its rate run ends all nine currents by the count in 4.6 s and reads a span of 2.2, far below 50 (tests/neuron.test, neuron-no-cint) ; the layout fault cint_open ends every current by the count too, spans 6.54 to 7.56, 28 s a corner on one core, and the neuron's faults check with it 436 s in the 2-core CI run | answered |
-| DR20 | the budget lines do not hold against measured times | the OTA's faults timed again in `bash .ci/run` on a clean clone of commit ea9e00a pinned to 2 cores with no other run on the machine: 64 s of the OTA's 425 s sign-off, and 37 min 2 s for the whole run ("Layout of hp_ota", planted faults); one rate run at ss_cold takes 27.5 s on one core on the extracted layout, written in the deck's header, and the neuron's whole sign-off with its five faults 665 s in the same 2-core run, within the plan's 15 minutes ("The integrate-and-fire neuron, hp_neuron") | answered |
+| DR20 | the budget lines do not hold against measured times | the OTA's faults timed again in `bash .ci/run` on a clean clone of commit 78576c7 pinned to 2 cores with no other run on the machine: 80 s of the OTA's 446 s sign-off, 119.7 s for the 300-sample phase margin case, and 39 min 48 s for the whole run ("Layout of hp_ota", planted faults); one rate run at ss_cold takes 27.5 s on one core on the extracted layout, written in the deck's header, and the neuron's whole sign-off with its five faults 632 s in the same 2-core run, within the plan's 15 minutes ("The integrate-and-fire neuron, hp_neuron") | answered |
 | DR21 | the datasheet check compares figures that CI never makes | the figures made outside CI are result files in `docs/results/`, written by the make target that ran them (`make crossings`, `make schematic-figures`, `make mc N=300`), each with a first line naming the command, signoff's version and the digest of the design's inputs (`scripts/design_digest.sh`); `views/datasheet.py` fails on a missing, garbled, stale or wrongly stamped file and names the command that renews it (tests/test_datasheet.py: test_result_missing, test_result_garbled_stamp, test_result_garbled_row, test_result_stale, test_result_other_command); `make test` writes the datasheet again after the sign-off and compares its figures, not its stamps and dates, with `docs/hp_ota_datasheet.md` (`make datasheet-check`, tests/test_datasheet.py: test_compare) | answered |
 | DR22 | the neuron's supply bench measures a railed integrator | `benches/neuron_supply.sp` holds RESET high with no input, so VMEM sits at VREF (0.9993 to 1.0000 V over the corners); on the extracted layout it reads 142.4 to 154.4 uA, 147.6 uA at tt, against 128.5 uA by hand from the OTA's 108.5 uA and the comparator's two 10 uA branches, within the test's 20 % (tests/neuron.test, neuron-supply-hand), the difference being the 0.6 um current sources' output conductance at VREF; the rate bench prints the mean current over the last two periods at 500 nA, 139.2 uA at tt ("The integrate-and-fire neuron, hp_neuron") | answered |
 | DR23 | the Verilog-A model's starved-tail test cannot fail | `tests/model.test` holds the model to the extracted OTA at tt and ss_cold where the tail starves: open-loop GBW 0.2 and 0.4 V above the 10 % tail drop within 10 % (0.7 and 1.8 % off at tt, 1.0 and 2.6 % at ss_cold), the follower's step from 1.5 to 2.6 V within 15 % (13.0 % slow at tt, and 15.8 % at ss_cold, a listed miss), OUT at the step's end and the 2 Vpp follower's top within 50 mV (one miss, 50.8 mV at ss_cold, listed); the deliberate test bug patch `tests/faults/model_no_tail.patch` deletes the tail term, and the patched model misses the starved GBW by 13.8 and 20.8 % at tt and all five starved cases at ss_cold ("Behavioural model of hp_ota") | answered, with two listed misses |
