@@ -4,6 +4,8 @@
 # every device outside one group mult=1e9 with its m unchanged, so that only the group's
 # mismatch is drawn, and the loop bench runs over the same fixed-seed samples on each copy.
 
+source [file join [file dirname [info script]] limits.tcl]
+
 namespace eval split {
     variable groups {
         pair      {M1 M2}
@@ -63,6 +65,13 @@ proc split::stats {values} {
     return [list $mean [expr {sqrt($ss / $n)}] [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
 }
 
+# the phase margin row's least value in the specification's limits file PATH
+proc split::limit {path} {
+    set rows [limits::read $path]
+    if {![dict exists $rows phase_margin min]} { error "split: $path has no phase_margin row with a min" }
+    return [dict get $rows phase_margin min]
+}
+
 # how many of VALUES lie under LIMIT
 proc split::under {values limit} {
     set n 0
@@ -72,6 +81,7 @@ proc split::under {values limit} {
 
 proc split::run {schematic corner samples dir jobs} {
     variable groups
+    set bar [limit signoff/ota.limits.toml]
     set fh [open $schematic]; set text [read $fh]; close $fh
     file mkdir $dir
     set runs [list all {} none [list] {*}[concat {*}[lmap {g keep} $groups { list $g $keep }]]]
@@ -90,8 +100,8 @@ proc split::run {schematic corner samples dir jobs} {
         set pms [margins $out $corner $samples]
         dict set results $group $pms
         lassign [stats $pms] mean sigma least most
-        puts [format "split: %-9s mean %.3f deg, sigma %.3f deg, %.3f to %.3f deg, %d under 55 deg" \
-                  $group $mean $sigma $least $most [under $pms 55]]
+        puts [format "split: %-9s mean %.3f deg, sigma %.3f deg, %.3f to %.3f deg, %d under %g deg" \
+                  $group $mean $sigma $least $most [under $pms $bar] $bar]
     }
     return $results
 }

@@ -113,7 +113,10 @@ set modelstarved {starved_gbw1 starved_gbw2 sr_starved_vus out_end_v out_top_v}
 
 # the corners: tt and the one the fit names
 set cards [model_read $modelcards]
-if {![regexp -line {^\* least icmr_high at (\w+)$} $cards -> modelworst]} { error "$modelcards names no worst corner" }
+if {[llength [regexp -all -inline -line {^\* \w+, least icmr_high: } $cards]] != 1 ||
+    ![regexp -line {^\* (\w+), least icmr_high: } $cards -> modelworst]} {
+    error "$modelcards names no single worst corner"
+}
 puts "model: corners tt and $modelworst"
 
 # the starved levels: 0.2 and 0.4 V above the transistor level's 10 % tail drop

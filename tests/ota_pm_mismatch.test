@@ -1,8 +1,9 @@
 # Phase margin under mismatch at the thinnest corner
 
 # Every one of 300 fixed-seed samples of the loop bench at ss_hot_rclow, on the extracted
-# layout, must hold the 55 deg of the phase margin row. make mc runs the same samples.
+# layout, must hold the phase margin row's limit. make mc runs the same samples.
 source [file join $::hp_root ota pm_split.tcl]
+set pmlimit [split::limit [file join $::hp_root signoff ota.limits.toml]]
 set pmdir [file join $::hp_root build tests pm_mismatch]
 file delete -force $pmdir
 set pmsamples 300
@@ -16,10 +17,10 @@ set pmus [lindex [time {
 }] 0]
 cd $here
 puts [format "pm_mismatch: done in %.1f s" [expr {$pmus / 1e6}]]
-test ota-pm-mismatch-rclow "every one of $pmsamples samples at $pmcorner holds a phase margin of 55 deg or more" -body {
+test ota-pm-mismatch-rclow "every one of $pmsamples samples at $pmcorner holds a phase margin of $pmlimit deg or more" -body {
     set pms [split::margins $pmdir $pmcorner $pmsamples]
     lassign [split::stats $pms] mean sigma least most
-    puts [format "pm_mismatch: mean %.3f deg, sigma %.3f deg, least %.3f deg, greatest %.3f deg, %d of %d under 55 deg" \
-              $mean $sigma $least $most [split::under $pms 55] $pmsamples]
-    split::under $pms 55
+    puts [format "pm_mismatch: mean %.3f deg, sigma %.3f deg, least %.3f deg, greatest %.3f deg, %d of %d under %g deg" \
+              $mean $sigma $least $most [split::under $pms $pmlimit] $pmsamples $pmlimit]
+    split::under $pms $pmlimit
 } -result 0

@@ -97,3 +97,26 @@ test ota-slew-stuck-output "an output held in place reads a settling time of the
     puts "  slew with OUT held: [join [lmap {k v} $f {string cat "$k $v"}] {, }]"
     lmap name {settle_rise_ns settle_fall_ns settle_ns} { format %.0f [dict get $f $name] }
 } -result {1000 1000 1000}
+
+# The settling's two bounds, each just inside and just past: an offset OUT - INP of 45 and 55 mV
+# against the 50 mV of an output that follows, and a final value 9 and 11 mV from the rising
+# edge's target against the 10 mV band. A source in series with M2's gate, inside a copy of
+# the schematic, sets the offset; for the band it appears only above 1 V, after the offset is read.
+proc ota_slew_gate {name source} {
+    set text [ota_read $::otanet]
+    if {[regsub -line {^(XM2 O1) INP } $text {\1 INPG } text] != 1} { error "the schematic has no line XM2 O1 INP" }
+    ota_write $name [string map [list ".ends hp_ota" "$source\n.ends hp_ota"] $text]
+}
+proc ota_slew_settling {net} {
+    set f [ota_sim slew $net]
+    puts "  [file rootname [file tail $net]]: settle_rise_ns [dict get $f settle_rise_ns], settle_fall_ns [dict get $f settle_fall_ns]"
+    lmap name {settle_rise_ns settle_fall_ns} { expr {[dict get $f $name] < 1000 ? "settled" : "whole"} }
+}
+test ota-slew-offset-bound "an offset of 45 mV still settles on both edges, 55 mV reads the whole half period" -body {
+    list [ota_slew_settling [ota_slew_gate hp_ota_offset45.spice "Voffset INPG INP 0.045"]] \
+        [ota_slew_settling [ota_slew_gate hp_ota_offset55.spice "Voffset INPG INP 0.055"]]
+} -result {{settled settled} {whole whole}}
+test ota-slew-band-bound "a rising edge that ends 9 mV from its target settles, 11 mV reads the whole half period" -body {
+    list [ota_slew_settling [ota_slew_gate hp_ota_band9.spice "Boffset INPG INP V = V(INP) > 1 ? 0.009 : 0"]] \
+        [ota_slew_settling [ota_slew_gate hp_ota_band11.spice "Boffset INPG INP V = V(INP) > 1 ? 0.011 : 0"]]
+} -result {{settled settled} {whole settled}}

@@ -63,3 +63,13 @@ test pm-split-stats "mean, sigma, least and greatest of 1 2 3, and of 3 2 1" -bo
 test pm-split-under "55 holds, 54.999 is under, in either order" -body {
     list [split::under {55 56 54.999} 55] [split::under {54.999 55 56} 55] [split::under {55 60} 55]
 } -result {1 1 0}
+
+# the limit, from the specification's locked limits
+test pm-split-limit "the phase margin row's min from signoff/ota.limits.toml" -body {
+    split::limit [file join $::hp_root signoff ota.limits.toml]
+} -result 55
+test pm-split-limit-missing "a limits file without the row fails" -body {
+    set p [file join $splitdir nopm.toml]
+    set fh [open $p w]; puts $fh "\[\[spec\]\]\nname = \"gain\"\nfigure = \"ac.gain_db\"\nmin = 60"; close $fh
+    split_error { split::limit $p }
+} -match glob -result {split: *has no phase_margin row*}

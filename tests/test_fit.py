@@ -231,8 +231,11 @@ def test_small_signal_round_trip():
 def test_models_file_sets():
     sets = cards(os.path.join(ROOT, "views", "hp_ota_models.spice"))
     with open(os.path.join(ROOT, "views", "hp_ota_models.spice")) as fh:
-        head = fh.read().splitlines()[:2]
-    worst = re.match(r"^\* least icmr_high at (\w+)$", head[1]).group(1)
+        text = fh.read()
+    assert text.splitlines()[1] == ""
+    named = re.findall(r"^\* (\w+), least icmr_high: ", text, re.M)
+    assert len(named) == 1
+    worst = named[0]
     assert sorted(sets) == sorted({"hp_ota_tt", f"hp_ota_{worst}"})
     for name, params in sets.items():
         assert params["alpha"] > 0 and params["cc"] > 0, name

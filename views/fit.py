@@ -414,12 +414,12 @@ def main(argv):
             print(f"fit: {corner}: gm1 {params['gm1'] * 1e6:.4g} uS, GBW by hand {notes['gbw_hand_mhz']:.4g} MHz, "
                   f"tail drop 10 % at {notes['tail_drop10_v']} V, alpha {params['alpha']:.3f}, "
                   f"gamma {params['gamma']:.3f}", flush=True)
-            cards.append(f"* {corner}: tail drops 10 % at {notes['tail_drop10_v']} V; exponents from ac at "
+            least = ", least icmr_high" if corner == worst else ""
+            cards.append(f"* {corner}{least}: tail drops 10 % at {notes['tail_drop10_v']} V; exponents from ac at "
                          + ", ".join(f"{v:g}" for v in notes["levels"]) + " V\n"
                          + model_card(f"hp_ota_{corner}", params))
         with open(args.out, "w") as fh:
-            fh.write(f"* hp_ota model parameters, written by {args.stamp}\n")
-            fh.write(f"* least icmr_high at {worst}\n")
+            fh.write(f"* hp_ota model parameters, written by {args.stamp}\n\n")
             fh.write("\n".join(cards) + "\n")
         print(f"fit: wrote {args.out}")
     except FitError as err:

@@ -1,5 +1,5 @@
 * hp_ota model parameters, written by make views (views/fit.py)
-* least icmr_high at ss_cold
+
 * tt: tail drops 10 % at 1.3871 V; exponents from ac at 1.087, 1.187, 1.987, 2.087 V
 .model hp_ota_tt hp_ota
 + gm1=0.0001536
@@ -29,7 +29,7 @@
 + irest=1.974e-05
 + white=3.692e-16
 + flicker=1.85e-11
-* ss_cold: tail drops 10 % at 1.3356 V; exponents from ac at 1.036, 1.136, 1.936, 2.036 V
+* ss_cold, least icmr_high: tail drops 10 % at 1.3356 V; exponents from ac at 1.036, 1.136, 1.936, 2.036 V
 .model hp_ota_ss_cold hp_ota
 + gm1=0.0001655
 + r1=1.746e+06

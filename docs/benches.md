@@ -63,6 +63,8 @@ The settling counts only when that final value lies within 10 mV of the edge's t
 input's level plus the offset OUT - INP read at 49 ns. An offset over 50 mV is an output that
 does not follow. Either way the edge reads the whole half period, 1000 ns, so an output that
 never moves cannot print a short settling time (tests/ota_slew.test, ota-slew-stuck-output).
+ota-slew-offset-bound and ota-slew-band-bound hold each bound with a case just inside and one
+just past it.
 The crossings are interpolated from the waveform by vector arithmetic rather than `meas`,
 since a `meas` that finds no crossing voids the run. An output that never reaches a level
 therefore prints a low slew rate instead of nothing. The time step is 0.5 ns.

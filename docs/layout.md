@@ -146,7 +146,7 @@ and I9, from which gm1, gm6 and the cascodes' bias follow. M8, the mirror's refe
 smallest device at one unit, moves all three at once and takes the most. The pair's and M6's
 own mismatch is an offset that the follower's loop takes up, and moves the margin by under
 0.01 deg. The spread is small against the layout's share of 4.4 deg (section above). The margin
-is thin because the mean lies 2.8 deg above the limit, so the attempts raise the mean at that
+is thin because the mean lies 2.8 deg above the specification's limit, so the attempts raise the mean at that
 corner rather than cut the spread.
 
 The attempts move the nulling zero. Rz is (1/gm6)(1 + CL/(k Cc)), with k the target `rz_zero`
@@ -170,8 +170,8 @@ the offset's three sigma stayed within -5.1 and +4.4 mV.
 
 The worst phase margin stays at ss_hot_rclow in every attempt. Each step of k buys 1.6 to 3.0
 deg and costs 1.1 to 1.8 ns of settling at tt, since the zero below the second pole leaves a slow
-pole-zero doublet. R1 is adopted. It puts the least of the 300 samples 2.5 deg above the limit
-and the mean 6.2 sigma above it, and of the three it moves the settling least. R2 and R3 give
+pole-zero doublet. R1 is adopted. It puts the least of the 300 samples 2.5 deg above the specification's
+limit and the mean 6.2 sigma above it, and of the three it moves the settling least. R2 and R3 give
 more margin, but with them M6 drawn at a quarter of its width, a planted fault of the
 specification that the phase margin row must catch, still holds 55 deg, so they would leave
 that fault uncaught.

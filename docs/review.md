@@ -41,6 +41,6 @@ checks has its case written as a test in `make test`.
 | case | test | state |
 |---|---|---|
 | the phase margin under mismatch at ss_hot_rclow: with Rz at 2.69 kohm, 2 of 300 samples read under 55 deg on the extracted layout (54.31 deg the least) | tests/ota_pm_mismatch.test, ota-pm-mismatch-rclow: the loop bench over 300 fixed-seed samples at ss_hot_rclow on the extracted layout, each held at 55 deg or more; the split by device group (`make pm-split`) and the three attempts are in "Layout of hp_ota", section "Phase margin under mismatch" | mended: Rz at 3.41 kohm, 57.54 deg the least of 300 |
-| the model fit's replicas of M5, M7, Cc and Rz were typed into `views/fit_bench.sp`, so the change of Rz left the fitted rz at the former 2.7 kohm | `views/fit.py` copies them from the schematic's device lines; tests/test_fit.py holds the copy to the schematic, fails on a missing, garbled or misnumbered device line, and holds the replicas' Rz segments to `ota/sizes.tcl` (test_replicas_follow_the_committed_sizes) | mended: the fitted rz is 3.51 kohm at tt |
-| the slew bench's settling of an output that never moves: it measured 1 % settling round OUT's own value at the end of each half period, so a stuck output read near 0 ns | `benches/ota_slew.sp` counts an edge's settling only when OUT's final value lies within 10 mV of the edge's target, the input's level plus the offset read at 49 ns, and with that offset within 50 mV, and otherwise gives the whole half period; tests/ota_slew.test, ota-slew-stuck-output, holds OUT at 1.0 V through 10 ohm in a copy of the schematic and reads 1000 ns on both edges; the settling at tt on the extracted layout reads 89.27 ns before and after the change | mended |
+| the model fit's replicas of M5, M7, Cc and Rz were typed into `views/fit_bench.sp`, so the change of Rz left the fitted rz at the former 2.7 kohm | `views/fit.py` copies them from the schematic's device lines; tests/test_fit.py holds the copy to the schematic, fails on a missing, garbled or misnumbered device line, and holds the replicas' Rz segments to `ota/sizes.tcl` (test_replicas_follow_the_committed_sizes) | mended: the fitted rz is 3.51 kohm at tt (`make views` with Rz at 3.41 kohm) |
+| the slew bench's settling of an output that never moves: it measured 1 % settling round OUT's own value at the end of each half period, so a stuck output read near 0 ns | `benches/ota_slew.sp` counts an edge's settling only when OUT's final value lies within 10 mV of the edge's target, the input's level plus the offset read at 49 ns, and with that offset within 50 mV, and otherwise gives the whole half period; tests/ota_slew.test, ota-slew-stuck-output, holds OUT at 1.0 V through 10 ohm in a copy of the schematic and reads 1000 ns on both edges, and ota-slew-offset-bound and ota-slew-band-bound put an offset of 45 and 55 mV, and a final value 9 and 11 mV from the target, on either side of each bound; the settling at tt on the extracted layout reads 89.27 ns before and after the change | mended |
 | the guard-ring check accepted a ring of a flattened block that carried any subcell's body label on its metal1 | `checks/guardring.tcl` holds each ring of a flattened block to the body label of the instance whose other labels lie inside it; tests/guardring.test, guardring-ota-other-body, relabels M6's ring with M10's body in a flattened copy of the OTA and reads `guardring BROKEN` | mended |
