@@ -22,7 +22,20 @@ VIEWS    := build/views/hp_ota.lef build/views/hp_ota.sym build/views/hp_ota.osd
 PYTHON   ?= python3
 JOBS     ?= $(shell nproc)
 
-.PHONY: all build layout neuron-layout views controller crossings schematic-figures datasheet datasheet-check test unit pytest check-guardrings signoff signoff-rc picture bench-times mc pm-split gmid sizing sizes-check schematic clean help
+# Each step of make test appends its wall time to TIMES (scripts/timed.sh), and make test prints
+# the table at its end.
+TIMES    ?= $(CURDIR)/build/times.txt
+export TIMES
+TIMED    := scripts/timed.sh
+
+# The Tcl tests run in two Magic processes at once, since most of them simulate on one core. Files
+# that share procedures stay in one process, in order: bench.test's with the OTA's, which all
+# use ota_benches.test's.
+TESTS_A := $(notdir $(wildcard tests/bench*.test)) ota_benches.test ota_offset.test ota_rejection.test \
+           ota_slew.test ota_swing.test ota_thd.test
+TESTS_B  = $(filter-out $(TESTS_A),$(notdir $(wildcard tests/*.test)))
+
+.PHONY: all build layout neuron-layout views model-fit controller crossings schematic-figures datasheet datasheet-check test test-steps unit pytest check-guardrings signoff signoff-rc picture bench-times mc pm-split gmid sizing sizes-check schematic clean help FORCE
 
 all: build
 
@@ -31,9 +44,10 @@ help:
 	@echo "make layout   the OTA's layout alone: build/mag/hp_ota.mag and its subcells"
 	@echo "make neuron-layout  the neuron's layout alone: build/mag/hp_neuron.mag and its subcells, placing the built hp_ota"
 	@echo "make controller  the neuron's reset controller for d_cosim: build/controller/controller.so and controller_nopor.so (no power-up pulse)"
-	@echo "make unit     the Tcl tests (in Magic's interpreter), closing with 'N passed, N failed'"
+	@echo "make unit     the Tcl tests in two Magic processes, after make signoff, whose results some read; closing with every listed miss held to a test"
 	@echo "make pytest   the Python tests of the model's fit"
-	@echo "make views    the OTA's LEF, xschem symbol, compiled Verilog-A model and its fitted parameters in build/views/, held equal to the committed views/ by signoff"
+	@echo "make views    the OTA's LEF, xschem symbol and compiled Verilog-A model in build/views/, and the committed model parameters once their stamp is checked"
+	@echo "make model-fit  fit the model's parameters to the extracted OTA: views/hp_ota_models.spice, stamped with signoff's version and the digests"
 	@echo "make crossings  the OTA's ac, loop, supply, slew and swing benches at the crossings of its ranges: docs/results/crossings.csv and a table"
 	@echo "make check-guardrings  the guard-ring geometry check on every cell built with a ring"
 	@echo "make signoff  signoff run on signoff/prims.toml, signoff/ota.toml and signoff/neuron.toml, each with its time, then signoff/pending"
@@ -49,7 +63,7 @@ help:
 	@echo "make schematic-figures  the OTA's binding rows on the schematic at every corner: docs/results/schematic.csv"
 	@echo "make datasheet  build/datasheet/hp_ota_datasheet.md and its plots from the last OTA sign-off and docs/results"
 	@echo "make datasheet-check  the datasheet written again and its figures compared with docs/hp_ota_datasheet.md"
-	@echo "make test     build, views, unit, pytest, check-guardrings, sizes-check, signoff, datasheet-check"
+	@echo "make test     build, views, controller, pytest, check-guardrings, sizes-check, signoff, unit, datasheet-check, then the time table"
 	@echo "make clean    remove build/"
 
 build: $(STAMP) $(OTA_NET) $(OTA_MAG) $(NEURON_NET) $(NEURON_MAG)
@@ -83,10 +97,19 @@ build/views/hp_ota.osdi: views/hp_ota.va
 	@mkdir -p build/views
 	openvaf views/hp_ota.va -o $@
 
-# The fit runs the extracted OTA's benches at every corner through signoff sim, then the model.
-build/views/hp_ota_models.spice: build/views/hp_ota.osdi $(OTA_MAG) $(OTA_NET) views/fit.py views/fit_bench.sp \
-		views/step_bench.sp views/fit.toml views/model.toml benches/ota.toml $(wildcard benches/ota_*.sp)
-	$(PYTHON) views/fit.py $@ --jobs $(JOBS)
+# The committed parameters, once their stamp names this signoff and the digests of the design and
+# the model as they are now; a missing, garbled or stale file fails with the command that renews it.
+build/views/hp_ota_models.spice: views/hp_ota_models.spice views/cards.py FORCE
+	$(PYTHON) views/cards.py views/hp_ota_models.spice $@
+
+# The fit runs the extracted OTA's benches through signoff sim, then the model's own. A design
+# command, not run by make test.
+MODEL_STAMP = make model-fit, $$($(SIGNOFF) --version), design $$(scripts/design_digest.sh), model $$(scripts/design_digest.sh model)
+model-fit: build build/views/hp_ota.osdi
+	@stamp="$(MODEL_STAMP)"; \
+	$(PYTHON) views/fit.py views/hp_ota_models.spice --jobs $(JOBS) --stamp "$$stamp"
+
+FORCE:
 
 # Design commands, not run by make test, that write result files into docs/results. Each file's
 # first line names the command, signoff's version and the digest of the design's inputs.
@@ -142,8 +165,18 @@ $(STAMP): $(LIB) cells/prims.tcl scripts/build_cells.tcl
 	@grep '^built ' build/build_cells.log
 	@touch $@
 
+# The Tcl tests, after the sign-off whose results some of them read (model.test, neuron.test,
+# ota_pm_mismatch.test). Each process's output is printed when both are done, then every
+# listed miss is held to a test that ran.
 unit: build views controller
-	$(MAGIC) tests/all.tcl </dev/null
+	@rm -rf build/tests/results; mkdir -p build/tests
+	@echo "unit: tests/*.test in two processes, logs in build/tests/unit-a.log and unit-b.log"
+	@HP_TESTS="$(TESTS_A)" HP_TIMES=$(TIMES) $(MAGIC) tests/all.tcl </dev/null > build/tests/unit-a.log 2>&1 & a=$$!; \
+	HP_TESTS="$(TESTS_B)" HP_TIMES=$(TIMES) $(MAGIC) tests/all.tcl </dev/null > build/tests/unit-b.log 2>&1; b=$$?; \
+	wait $$a; a=$$?; \
+	cat build/tests/unit-a.log build/tests/unit-b.log; \
+	echo "unit: the first process exited $$a, the second $$b"; \
+	$(TCLSH) tests/misses.tcl && [ $$a -eq 0 ] && [ $$b -eq 0 ]
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -158,14 +191,13 @@ check-guardrings: build
 	GUARDRING_CELLS="$$(sed 's|.*|build/mag/&.mag|' build/ring_cells.txt build/ring_layouts.txt build/ring_neuron.txt)" $(MAGIC) checks/guardring.tcl </dev/null 2>&1 | grep '^guardring '; \
 	exit $${PIPESTATUS[0]}
 
-# Every configuration whole; OPEN (all failures pending) exits 0, FAIL and ERROR do not.
+# Every configuration whole, each timed with its checks; OPEN (all failures pending) exits 0, FAIL
+# and ERROR do not.
 signoff: build views controller
 	@rc=0; \
 	for config in $(CONFIGS); do \
-	    start=$$(date +%s); \
-	    $(SIGNOFF) run signoff/$$config.toml; status=$$?; \
-	    echo "signoff run signoff/$$config.toml: $$(( $$(date +%s) - start )) s elapsed, exit $$status"; \
-	    [ $$status -eq 0 ] || rc=1; \
+	    $(TIMED) --report build/signoff/$$config/report.json "signoff $$config" \
+	        $(SIGNOFF) run signoff/$$config.toml || rc=1; \
 	done; \
 	echo "--- signoff/pending ---"; cat signoff/pending; \
 	exit $$rc
@@ -218,7 +250,23 @@ pm-split: $(OTA_NET)
 gmid:
 	PDK_ROOT=$(PDK_ROOT) $(TCLSH) ota/gmid.tcl build/gmid signoff/ota.limits.toml tt ss ff
 
-test: build views unit pytest check-guardrings sizes-check signoff datasheet-check
+# The steps of make test in order, each timed. The time table is printed after a failed step too.
+test:
+	@mkdir -p build; rm -f $(TIMES)
+	@$(MAKE) --no-print-directory test-steps; status=$$?; \
+	$(PYTHON) scripts/time_table.py table $(TIMES) || status=1; \
+	exit $$status
+
+test-steps:
+	@$(TIMED) build $(MAKE) --no-print-directory build
+	@$(TIMED) views $(MAKE) --no-print-directory views
+	@$(TIMED) controller $(MAKE) --no-print-directory controller
+	@$(TIMED) pytest $(MAKE) --no-print-directory pytest
+	@$(TIMED) check-guardrings $(MAKE) --no-print-directory check-guardrings
+	@$(TIMED) sizes-check $(MAKE) --no-print-directory sizes-check
+	@$(MAKE) --no-print-directory signoff
+	@$(TIMED) "Tcl tests" $(MAKE) --no-print-directory unit
+	@$(TIMED) datasheet-check $(MAKE) --no-print-directory datasheet-check
 
 clean:
 	rm -rf build

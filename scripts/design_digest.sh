@@ -5,9 +5,19 @@ cd "$(dirname "$0")/.."
 
 # The sources that the OTA's layout, schematic and bench figures are made from. Build output is
 # left out, since Magic stamps every .mag file with the time it was written, and so is
-# signoff/ota.toml, whose views and faults do not move a figure.
-files=(hyaprim/*.tcl ota/sizes.tcl ota/schematic.tcl ota/layout.tcl scripts/build_layout.tcl
-       benches/ota_*.sp benches/servo.sp benches/window.ctl benches/ota.toml signoff/ota.limits.toml)
+# signoff/ota.toml, whose views and faults do not move a figure. "model" digests the behavioural
+# model's own sources instead, which its fitted parameters follow besides the design.
+case "${1:-design}" in
+    design)
+        files=(hyaprim/*.tcl ota/sizes.tcl ota/schematic.tcl ota/layout.tcl scripts/build_layout.tcl
+               benches/ota_*.sp benches/servo.sp benches/window.ctl benches/ota.toml signoff/ota.limits.toml) ;;
+    model)
+        files=(views/hp_ota.va views/fit.py views/fit_bench.sp views/step_bench.sp views/follower_bench.sp
+               views/fit.toml views/model.toml) ;;
+    *)
+        echo "design_digest: unknown set '$1' (design or model)" >&2
+        exit 2 ;;
+esac
 for f in "${files[@]}"; do
     [ -f "$f" ] || { echo "design_digest: missing $f" >&2; exit 1; }
 done

@@ -1,5 +1,8 @@
 # Behavioural model against the extracted OTA
 
+# The extracted OTA's figures come from the sign-off of the same make test where it ran the
+# bench at the corner, and else from runs on the netlist that it extracted.
+source [file join $::hp_root tests signed.tcl]
 set modeldir [file join $::hp_root build tests model]
 file delete -force $modeldir
 file mkdir $modeldir
@@ -59,9 +62,13 @@ proc model_wrapper {path models card} {
 # NETLIST, else those of the model netlist NETLIST run through CONFIG
 proc model_figures {out corner levels {netlist ""} {config views/model.toml}} {
     if {$netlist eq ""} {
-        set main [model_sim $out/main {ac slew swing} [list $corner] signoff/ota.toml --corner $corner]
-        set step [model_sim $out/step {step follower} [list $corner] views/fit.toml --corner $corner]
-        set side {}
+        set main {}
+        foreach {bench names} {ac {gain_db gbw_mhz pm_deg} slew {sr_rise_vus sr_fall_vus} swing {out_low_v out_high_v}} {
+            puts "model: $bench at $corner from the sign-off's run"
+            dict set main "$bench $corner" [signed::figures ota $bench $corner $names]
+        }
+        set side [list --schematic -D schematic=[signed::netlist ota hp_ota]]
+        set step [model_sim $out/step {step follower} [list $corner] views/fit.toml --corner $corner {*}$side]
         set config signoff/ota.toml
     } else {
         set side [list --schematic -D schematic=$netlist]
@@ -123,8 +130,7 @@ puts "model: corners tt and $modelworst"
 set modeltransistor {}
 set modellevels {}
 foreach corner [lsort -unique [list tt $modelworst]] {
-    set icmr [model_sim [file join $modeldir transistor $corner icmr] icmr [list $corner] signoff/ota.toml --corner $corner]
-    set drop [dict get $icmr "icmr $corner" tail_drop10_v]
+    set drop [dict get [signed::figures ota icmr $corner tail_drop10_v] tail_drop10_v]
     dict set modellevels $corner [list [expr {round(($drop + 0.2) * 1000) / 1000.0}] [expr {round(($drop + 0.4) * 1000) / 1000.0}]]
     puts "model: $corner: tail 10 % down at $drop V, starved levels [dict get $modellevels $corner] V"
     dict set modeltransistor $corner [model_figures [file join $modeldir transistor $corner] $corner [dict get $modellevels $corner]]

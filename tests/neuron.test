@@ -1,6 +1,9 @@
 # Neuron schematic and benches
 
+# The benches on the extracted layout run on the netlist that the sign-off of the same make test
+# extracted, and the OTA's own supply figure is that sign-off's.
 source [file join $::hp_root neuron schematic.tcl]
+source [file join $::hp_root tests signed.tcl]
 set neurondir [file join $::hp_root build tests neuron]
 file delete -force $neurondir
 file mkdir $neurondir
@@ -20,13 +23,12 @@ proc neuron_write {name text} {
     return $path
 }
 
-# Figures of signoff sim on the neuron's schematic NETLIST, or on its extracted layout for
-# NETLIST layout, as "BENCH CORNER" -> {name value ...}
+# Figures of signoff sim on the neuron's NETLIST, as "BENCH CORNER" -> {name value ...}
 proc neuron_sim {out benches netlist args} {
     set here [pwd]
     cd $::hp_root
-    set on [expr {$netlist eq "layout" ? {} : [list --schematic -D schematic=$netlist]}]
-    puts "neuron: signoff sim $benches [join $args] on [file tail $netlist]"
+    set on [list --schematic -D schematic=$netlist]
+    puts "neuron: signoff sim $benches [join $args] on [string map [list $::hp_root/ {}] $netlist]"
     # Magic's interpreter has no clock command, so the run is timed by time
     set us [lindex [time {
         set status [catch {exec signoff sim signoff/neuron.toml {*}$benches {*}$on \
@@ -120,7 +122,8 @@ test neuron-no-cint "without Cint each current's run ends at the fourth edge and
 } -result {9 1}
 
 # the start, reset and supply benches at every corner, on the extracted layout
-set start [neuron_sim [file join $neurondir start] start layout -j [expr {max(1, [exec nproc])}]]
+set neuronext [signed::netlist neuron hp_neuron]
+set start [neuron_sim [file join $neurondir start] start $neuronext -j [expr {max(1, [exec nproc])}]]
 # The window may close before VMEM has come all the way down from the rail, so the test asks
 # only that VMEM ends in the integrator's range, under VTH by half a volt.
 test neuron-start "from a saturated integrator with no power-up pulse, FIRE and RESET rise and VMEM ends under VTH at every corner" -body {
@@ -135,7 +138,7 @@ test neuron-start "from a saturated integrator with no power-up pulse, FIRE and 
     list [dict size $start] $bad
 } -result {18 {}}
 
-set nbenches [neuron_sim [file join $neurondir reset_supply] {reset supply} layout -j [expr {max(1, [exec nproc])}]]
+set nbenches [neuron_sim [file join $neurondir reset_supply] {reset supply} $neuronext -j [expr {max(1, [exec nproc])}]]
 test neuron-reset "VMEM back within 1 % of VTH - VREF of VREF inside T_RESET, 150 ns, at every corner" -body {
     set bad {}
     set slowest {0 none}
@@ -149,22 +152,11 @@ test neuron-reset "VMEM back within 1 % of VTH - VREF of VREF inside T_RESET, 15
     puts "neuron: slowest reset [format %.1f [lindex $slowest 0]] ns at [lindex $slowest 1]"
     set bad
 } -result {}
-# The OTA's own supply bench at tt, on its extracted layout
-proc neuron_ota_supply {} {
-    set here [pwd]
-    cd $::hp_root
-    set status [catch {exec signoff sim signoff/ota.toml supply --corner tt --samples 0 \
-                           --out [file join $::neurondir ota_supply] 2>@1} text]
-    cd $here
-    if {![regexp -line {^supply tt: idd_ua=(\S+)$} $text -> idd] || ![string is double -strict $idd]} {
-        error "the OTA's supply bench printed no figure: [string range $text 0 600]"
-    }
-    return [list idd_ua $idd]
-}
 test neuron-supply-hand "the quiescent supply current at tt against the OTA's own plus the comparator's two 10 uA branches" -body {
     set idd [dict get $nbenches "supply tt" idd_ua]
-    # the OTA's supply bench at tt holds its follower at 1.65 V; here OUT sits at VREF, 1.0 V
-    set ota [dict get [neuron_ota_supply] idd_ua]
+    # the OTA's supply bench at tt on its extracted layout, from the sign-off's run; it holds its
+    # follower at 1.65 V, and here OUT sits at VREF, 1.0 V
+    set ota [dict get [signed::figures ota supply tt idd_ua] idd_ua]
     set hand [expr {$ota + 2 * 10.0}]
     puts "neuron: quiescent supply at tt [format %.2f $idd] uA, by hand [format %.2f $hand] uA (OTA [format %.2f $ota] uA and 2 x 10 uA)"
     expr {abs($idd / $hand - 1) < 0.2}

@@ -232,7 +232,7 @@ def test_models_file_sets():
     sets = cards(os.path.join(ROOT, "views", "hp_ota_models.spice"))
     with open(os.path.join(ROOT, "views", "hp_ota_models.spice")) as fh:
         text = fh.read()
-    assert text.splitlines()[1] == ""
+    assert text.splitlines()[0].startswith("* make model-fit, ") and text.splitlines()[2] == ""
     named = re.findall(r"^\* (\w+), least icmr_high: ", text, re.M)
     assert len(named) == 1
     worst = named[0]

@@ -399,7 +399,8 @@ def main(argv):
     parser.add_argument("out", help="the parameter file to write")
     parser.add_argument("--dir", default="build/views/fit", help="run folders")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    parser.add_argument("--stamp", default="make views (views/fit.py)")
+    parser.add_argument("--stamp", required=True,
+                        help="the first line: the command, signoff's version and the design and model digests")
     args = parser.parse_args(argv)
 
     try:
@@ -419,7 +420,7 @@ def main(argv):
                          + ", ".join(f"{v:g}" for v in notes["levels"]) + " V\n"
                          + model_card(f"hp_ota_{corner}", params))
         with open(args.out, "w") as fh:
-            fh.write(f"* hp_ota model parameters, written by {args.stamp}\n\n")
+            fh.write(f"* {args.stamp}\n* hp_ota model parameters, fitted by views/fit.py\n\n")
             fh.write("\n".join(cards) + "\n")
         print(f"fit: wrote {args.out}")
     except FitError as err:

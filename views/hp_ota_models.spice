@@ -1,4 +1,5 @@
-* hp_ota model parameters, written by make views (views/fit.py)
+* make model-fit, signoff 1.6c, design e4a66d842c1ee55d, model b830b815ca776eda
+* hp_ota model parameters, fitted by views/fit.py
 
 * tt: tail drops 10 % at 1.3871 V; exponents from ac at 1.087, 1.187, 1.987, 2.087 V
 .model hp_ota_tt hp_ota
