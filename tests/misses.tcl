@@ -1,6 +1,7 @@
 # Listed misses against every test run
 set root [file normalize [file join [file dirname [info script]] ..]]
-set results [expr {$argc ? [lindex $argv 0] : [file join $root build tests results]}]
+set results [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build tests results]}]
+set listing [expr {$argc > 1 ? [lindex $argv 1] : [file join $root tests misses.txt]}]
 
 # the tests that ran, from each file's results
 set ran {}
@@ -24,7 +25,11 @@ foreach path $files {
 }
 
 # each listed miss must name a test that ran
-set fh [open [file join $root tests misses.txt]]; set text [read $fh]; close $fh
+if {![file isfile $listing]} {
+    puts "misses: no list $listing"
+    exit 1
+}
+set fh [open $listing]; set text [read $fh]; close $fh
 set bad 0
 set listed 0
 foreach line [split $text \n] {

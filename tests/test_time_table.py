@@ -2,6 +2,7 @@
 
 import json
 import os
+import subprocess
 import sys
 
 import pytest
@@ -91,3 +92,44 @@ def test_check_lines_garbled_report(tmp_path):
 def test_check_without_seconds(tmp_path):
     with pytest.raises(time_table.TimeError, match="no status or seconds"):
         time_table.check_lines(report(tmp_path, {"drc": {"status": "pass"}}))
+
+
+# the timed step
+def timed(tmp_path, *args, env_times=True):
+    env = dict(os.environ)
+    env.pop("TIMES", None)
+    if env_times:
+        env["TIMES"] = str(tmp_path / "times.txt")
+    return subprocess.run(["bash", os.path.join(ROOT, "scripts", "timed.sh"), *args],
+                          capture_output=True, text=True, env=env)
+
+
+def test_timed_step(tmp_path):
+    done = timed(tmp_path, "demo step", "python3", "-c", "sum(range(10**6))")
+    assert done.returncode == 0 and done.stdout.startswith("time demo step: ")
+    steps = time_table.read_times(str(tmp_path / "times.txt"))
+    assert [(s[0], s[2]) for s in steps] == [("demo step", 0)] and steps[0][3] > 0
+
+
+def test_timed_failure_kept(tmp_path):
+    done = timed(tmp_path, "failing", "bash", "-c", "exit 3")
+    assert done.returncode == 3
+    assert time_table.read_times(str(tmp_path / "times.txt"))[0][2] == 3
+
+
+def test_timed_report(tmp_path):
+    path = report(tmp_path, {"drc": {"status": "pass", "seconds": 7.6}})
+    done = timed(tmp_path, "--report", path, "signoff demo", "true")
+    assert done.returncode == 0
+    steps = time_table.read_times(str(tmp_path / "times.txt"))
+    assert steps[0][0] == "signoff demo" and steps[0][4] == [("drc", 7.6, 0, None)]
+
+
+def test_timed_missing_report(tmp_path):
+    done = timed(tmp_path, "--report", str(tmp_path / "none.json"), "signoff demo", "true")
+    assert done.returncode == 1
+    assert time_table.read_times(str(tmp_path / "times.txt"))[0][2] == 1
+
+
+def test_timed_without_file(tmp_path):
+    assert timed(tmp_path, "demo", "true", env_times=False).returncode == 2

@@ -3,7 +3,9 @@
 hyaprim is a Magic Tcl library of SKY130 3.3 V layout primitives. Every primitive is drawn
 from paint, and no kit cell or kit-generated device is placed. The transistors are the kit's
 g5v0d10v5 devices. The analog cells of the project are built only from these primitives. The
-first is a two-stage Miller OTA, and an integrate-and-fire neuron follows later.
+first is a two-stage Miller OTA, and the second an integrate-and-fire neuron built round it. Both
+are signed off after extraction. A current-mode synapse, a 4 x 4 row of neurons with their
+synapses, and a 5 V version of the OTA are the open work.
 
 The primitives are a finger row (`fetrow`), an interdigitated current mirror (`mirror`), a
 common-centroid differential pair (`diffpair`), a MiM capacitor array (`mimcap`), a p+ poly
@@ -382,9 +384,11 @@ Leave ngspice's `rshunt` option unset in such a deck, since it corrupts the mode
 "Behavioural model of hp_ota" gives what the model holds, how it is fitted and how close it
 comes to the extracted OTA.
 
-After a change to the layout or the schematic, `make test` fails in signoff's `rebuilt` check
-until you renew the views. Run `make views` and copy `build/views/hp_ota.lef`,
-`build/views/hp_ota.sym` and `build/views/hp_ota_models.spice` into `views/`.
+After a change to the layout or the schematic, `make test` fails until you renew the views. The
+LEF and the symbol fail signoff's `rebuilt` check: run `make views` and copy
+`build/views/hp_ota.lef` and `build/views/hp_ota.sym` into `views/`. The model's parameters fail
+their stamp check in `make views`: run `make model-fit`, which writes
+`views/hp_ota_models.spice` again ("Behavioural model of hp_ota").
 
 ## Using the neuron in your own design
 
@@ -439,14 +443,16 @@ These commands build and sign off the project's own cells, from the project's ro
    `make views` writes the OTA's views into `build/views/`, and `make controller` builds the
    neuron's reset controller into `build/controller/` ("The integrate-and-fire neuron").
 2. `make test` runs every test and every sign-off. It writes the views and the controller, then
-   runs the Tcl tests (tcltest, in Magic's interpreter, closing with `N passed, N failed`), the
-   Python tests (`make pytest`), the guard-ring check on every cell built with a ring and on
-   the flattened OTA (`make check-guardrings`), and the check that `ota/sizes.tcl` equals a
-   fresh build from the relations (`make sizes-check`). Then it runs `signoff run` whole on
-   `signoff/prims.toml`, `signoff/ota.toml` and `signoff/neuron.toml`, each with its elapsed
-   time, prints `signoff/pending`, and checks the datasheet (`make datasheet-check`). A
-   configuration that ends `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the target. `SIGNOFF OPEN`,
-   where every failure stands in `signoff/pending`, does not.
+   runs the Python tests (`make pytest`), the guard-ring check on every cell built with a ring
+   and on the flattened OTA and neuron (`make check-guardrings`), and the check that
+   `ota/sizes.tcl` equals a fresh build from the relations (`make sizes-check`). Then it runs
+   `signoff run` whole on `signoff/prims.toml`, `signoff/ota.toml` and `signoff/neuron.toml`,
+   and prints `signoff/pending`. A configuration that ends `SIGNOFF FAIL` or `SIGNOFF ERROR`
+   fails the target. `SIGNOFF OPEN`, where every failure stands in `signoff/pending`, does not.
+   After the sign-off come the Tcl tests (`make unit`, tcltest in Magic's interpreter), some of
+   which read the sign-off's results, and the datasheet check (`make datasheet-check`).
+   `make test` ends with a time table of its steps, each sign-off's checks and each Tcl test
+   file, also after a failed step ("Continuous integration").
 3. `make sizing` sizes the OTA again and runs its benches through `signoff sim` at every
    corner. It is a design command, not run by `make test`, since `signoff run` repeats the
    benches.
@@ -469,7 +475,10 @@ These commands build and sign off the project's own cells, from the project's ro
    datasheet's offset histogram reads. It also runs the loop bench over N samples at
    ss_hot_rclow, the phase margin's thinnest corner, on the extracted layout.
    `make pm-split` splits the phase margin's spread there by device group, on the schematic.
-8. `make help` lists the other targets.
+8. `make model-fit` fits the behavioural model's parameters to the extracted OTA and writes
+   `views/hp_ota_models.spice` with its stamp. It is a design command, not run by `make test`,
+   and `make views` fails while the stamp is stale ("Behavioural model of hp_ota").
+9. `make help` lists the other targets.
 
 CI runs `bash .ci/run`, which checks the tools below and the kit's files and runs `make test`.
 
@@ -497,16 +506,17 @@ CI runs `bash .ci/run`, which checks the tools below and the kit's files and run
 | `cells/prims.tcl` | the cells that are signed off, with their parameters |
 | `scripts/build_layout.tcl`, `scripts/layout_picture.py` | builds the OTA's layout (`make layout`); draws its picture (`make picture`) |
 | `scripts/build_cells.tcl` | builds the cells of `cells/prims.tcl` into `build/` (`make build`) |
-| `scripts/design_digest.sh` | the digest of the OTA's design inputs, written in the first line of each result file made outside CI |
+| `scripts/design_digest.sh` | the digest of the OTA's design inputs, written in the first line of each result file made outside CI, and with `model` the digest of the behavioural model's sources |
+| `scripts/timed.sh`, `scripts/time_table.py` | time each step of `make test` into `build/times.txt`, and print the time table |
 | `ota/` | the OTA's sizing: `sizing.tcl` (the script), `targets.tcl`, `relations.tcl` (the relations of "Design of Operational Transconductance Amplifier Using 0.35 um Technology", section III), `schematic.tcl`, `layout.tcl` (the layout from the primitives), `gmid.tcl`, `corners.tcl`, `spice.tcl`, `kit.tcl`, `limits.tcl`, and `sizes.tcl`, generated, the one source of sizes; `crossings.toml` and `crossings.tcl`, the crossings study (`make crossings`) |
 | `benches/` | `ota.toml`, the OTA's benches and layout for the configurations that include it; ngspice decks that signoff runs: `neuron_rate.sp` with its fit `neuron_rate.py`, `neuron_start.sp`, `neuron_reset.sp` and `neuron_supply.sp` for the neuron, `prim_*.sp` for the primitives, `ota_*.sp` for the OTA, `window.ctl`, the 6 dB window search that the swing and icmr decks include, and `servo.sp`, the output servo that the open-loop decks include |
 | `checks/geometry.tcl` | reads Magic's extraction of a built cell: fingers, widths, centroids, a resistor's segments and their series chain |
 | `checks/guardring.tcl` | the guard-ring check. Each ring must be closed, with contacts and mcons at no more than the drawn pitch on every side, its li and metal1 loops closed over them, an n-tap ring inside n-well and a p-tap ring out of it, and the body port labelled on its metal1. Every transistor must sit inside a ring of its body's type and every poly resistor inside a p-tap ring. It prints `guardring ok` or `guardring BROKEN` a ring and exits non-zero on any fault. |
 | `neuron/` | the neuron: `sizes.tcl`, `schematic.tcl` (writes `build/spice/hp_neuron.spice`), `layout.tcl` (the layout from the primitives round the OTA's cell, built by `scripts/build_neuron_layout.tcl`), `controller.v` (the reset controller, handed over with the block) |
-| `views/` | the OTA's committed views `hp_ota.sym` and `hp_ota.lef` with their generators `symbol.tcl` and `lef.tcl`, the behavioural model `hp_ota.va` with its fit `fit.py`, the datasheet's writer `datasheet.py` and the result files' writer `results.py`, its parameter sets `hp_ota_models.spice`, its benches (`fit_bench.sp`, `step_bench.sp`, `follower_bench.sp`) and their configurations (`fit.toml` for the extracted OTA, `model.toml` for the model) |
+| `views/` | the OTA's committed views `hp_ota.sym` and `hp_ota.lef` with their generators `symbol.tcl` and `lef.tcl`, the behavioural model `hp_ota.va` with its fit `fit.py`, the datasheet's writer `datasheet.py` and the result files' writer `results.py`, its parameter sets `hp_ota_models.spice` with their stamp check `cards.py`, its benches (`fit_bench.sp`, `step_bench.sp`, `follower_bench.sp`) and their configurations (`fit.toml` for the extracted OTA, `model.toml` for the model) |
 | `signoff/` | `prims.toml`, `ota.toml`, the specification's locked `*.limits.toml`, `pending` |
-| `tests/` | tcltest files, `tests/cases` hand-written inputs, `tests/faults` planted-bug patches, `tests/misses.txt` listed misses |
-| `docs/` | "Review table" (`review.md`), "Design review: cases that held for the plan" (`review-cases.md`), "Design notes" (`design-notes.md`), "Primitive cells: signed-off figures" (`prims.md`), "Sizing of hp_ota, the two-stage Miller OTA" (`sizing.md`), "Benches of the OTA" (`benches.md`), "Layout of hp_ota" (`layout.md`), "Crossings of the OTA's ranges" (`crossings.md`) with its result file `crossings.csv`, "Behavioural model of hp_ota" (`model.md`), "The integrate-and-fire neuron, hp_neuron" (`neuron.md`), "hp_ota datasheet" (`hp_ota_datasheet.md`, generated) with its plots in `datasheet/`, and the result files of the runs outside CI in `results/` |
+| `tests/` | tcltest files with their runner `all.tcl`, `signed.tcl` (the sign-off's results as the tests read them) and `misses.tcl`, the pytest files, `tests/cases` hand-written inputs, `tests/faults` planted-bug patches, `tests/misses.txt` listed misses |
+| `docs/` | "Review table" (`review.md`), "Design review: cases that held for the plan" (`review-cases.md`), "Design notes" (`design-notes.md`), "Primitive cells: signed-off figures" (`prims.md`), "Sizing of hp_ota, the two-stage Miller OTA" (`sizing.md`), "Benches of the OTA" (`benches.md`), "Layout of hp_ota" (`layout.md`), "Crossings of the OTA's ranges" (`crossings.md`) with its result file `crossings.csv`, "Behavioural model of hp_ota" (`model.md`), "The integrate-and-fire neuron, hp_neuron" (`neuron.md`), "Continuous integration" (`ci.md`), "hp_ota datasheet" (`hp_ota_datasheet.md`, generated) with its plots in `datasheet/`, and the result files of the runs outside CI in `results/` |
 | `.ci/run` | the CI script |
 | `build/` | everything generated, removed by `make clean` |
 
@@ -532,8 +542,8 @@ Built so far:
 - The OTA at the 13 crossings of its ranges (`make crossings`): every binding row is met at the
   3.3 V crossings, and at 3.0 V only swing_high is missed ("Crossings of the OTA's ranges").
 - The OTA's xschem symbol and LEF in `views/`, held equal to fresh ones by signoff.
-- The OTA's Verilog-A model, fitted to the extracted OTA at tt and ss_cold and held to it side by
-  side, also where the tail starves ("Behavioural model of hp_ota").
+- The OTA's Verilog-A model, fitted to the extracted OTA at tt and ss_cold by `make model-fit`
+  and held to it side by side, also where the tail starves ("Behavioural model of hp_ota").
 - The OTA's datasheet, `docs/hp_ota_datasheet.md`, written from the sign-off and held equal to it
   in CI.
 - The neuron: the OTA as integrator on a 2.1 pF MiM capacitor, a reset switch, a comparator and
@@ -544,5 +554,6 @@ Built so far:
   its five planted faults caught ("The integrate-and-fire neuron, hp_neuron").
 
 Everything not built or not met yet stands in `signoff/pending`, which `make test` prints
-whole. The open items are one listed miss of the Verilog-A model and later work (a synapse cell, a 4 x 4 neuron row, a
-5 V output option).
+whole. The open items are two listed misses of the Verilog-A model and the later work: the
+synapse, the row's unit of one neuron and one synapse, the 4 x 4 row and the 5 V output option,
+each with its rows of the locked limits.

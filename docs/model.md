@@ -3,8 +3,8 @@
 `views/hp_ota.va` is a Verilog-A model of the OTA for simulations of many blocks at once, such
 as a row of neurons. Its ports are those of the `.subckt hp_ota` line, in the same order, so it
 replaces the transistor level line for line. OpenVAF compiles it into an OSDI library that
-ngspice loads. `views/fit.py` fits its parameters to the extracted OTA at two corners, and a test
-in `make test` holds the model to the extracted OTA side by side.
+ngspice loads. `views/fit.py` fits its parameters to the extracted OTA at two corners outside CI
+(`make model-fit`), and a test in `make test` holds the model to the extracted OTA side by side.
 
 ## The model
 
@@ -27,7 +27,7 @@ pole moves with the capacitance on OUT as it does on the transistor level.
 
 `make views` compiles the model into `build/views/hp_ota.osdi`. The parameter sets are `.model`
 cards in `views/hp_ota_models.spice`: `hp_ota_tt`, and one for the corner where the input range
-is narrowest, `hp_ota_ss_cold` today. The file's second line names that corner. In your deck,
+is narrowest, `hp_ota_ss_cold` today. The comment line above that card names it as that corner. In your deck,
 include the cards, place the model with an `N` line, and load the library before the circuit:
 
 ```spice
@@ -45,8 +45,9 @@ the model's benches, includes `benches/ota.toml` and not `signoff/ota.toml`.
 
 ## The fit
 
-`make views` runs `python3 views/fit.py build/views/hp_ota_models.spice`. The fit reads only
-figures of the extracted OTA, through `signoff sim`:
+`make model-fit` runs `python3 views/fit.py views/hp_ota_models.spice` and writes the committed
+parameter file. It took 142 s on 2 cores when `make views` still ran it, in a clean-clone CI run
+of 74478c0 pinned to 2 cores, so it is now a design command and not part of `make test`. The fit reads only figures of the extracted OTA, through `signoff sim`:
 
 1. The icmr bench at the 18 corners. The corner of least icmr_high gets the second set.
 2. At tt and that corner, the benches of `signoff/ota.toml`, and `views/fit_bench.sp` (through
@@ -66,13 +67,25 @@ figures of the extracted OTA, through `signoff sim`:
 6. Three rounds of the model's own slew, offset and swing benches, each correcting irise,
    ifall, vos, alow and ahigh by the error of the last round.
 
-signoff's `rebuilt` check holds the committed `views/hp_ota_models.spice` equal to the fresh one,
-so a change to the layout that moves a figure fails CI until the parameters are renewed.
+The file's first line is its stamp, in the form `* make model-fit, signoff 1.6c, design
+DIGEST, model DIGEST`. The design digest is that of the result files in `docs/results/`
+(`scripts/design_digest.sh`), over the OTA's sources, benches and locked limits. The model digest
+(`scripts/design_digest.sh model`) covers the model's own sources: `views/hp_ota.va`,
+`views/fit.py`, the three benches of `views/` and their two configurations. `make views` checks
+the stamp with `views/cards.py` before it copies the file into `build/views/`. A missing file, a
+garbled first line or card, a stamp of another command, or a signoff version or digest that
+differs from the present one fails `make views`, and so `make test`, with the message `run make
+model-fit`. After a change to the OTA or to the model, run `make model-fit`, then `make test`,
+and commit the new `views/hp_ota_models.spice`.
 
 ## Side by side with the extracted OTA
 
-`tests/model.test` runs each case on the extracted OTA and on the model, through the same
-benches and the same `signoff sim` calls, at tt and at ss_cold. Each tolerance is the test's own.
+`tests/model.test` runs each case on the model through the same benches as on the extracted
+OTA, at tt and at ss_cold. The test runs after the OTA's sign-off in `make test`. The extracted
+OTA's ac, slew, swing and icmr figures are read from that sign-off's own runs at the two corners
+(`tests/signed.tcl`), and its step, follower and starved ac cases run on the netlist that the
+sign-off extracted. A missing sign-off, one that ended otherwise than PASS or OPEN, or one whose
+inputs have changed since, fails the test. Each tolerance is the test's own.
 The starved levels are 0.2 and 0.4 V above the level where the transistor level's tail current
 has dropped 10 % from its value at 1.0 V, 1.387 V at tt and 1.336 V at ss_cold. The step runs a
 follower from 1.5 V to 2.6 V (`views/step_bench.sp`), and the follower case drives 2 Vpp at
