@@ -116,9 +116,12 @@ The phase margin is thinnest at ss_hot_rclow. There the former sizes, with Rz at
 60.53 deg, mean 57.80 deg, sigma 0.956 deg, with samples 111 and 286 under 55 deg (`signoff sim
 signoff/ota.toml loop --corner ss_hot_rclow --samples 300` on commit 146fa3a). The case is
 tests/ota_pm_mismatch.test, which `make test` runs: the loop bench at ss_hot_rclow on the
-extracted layout over the same 300 samples, every one held at 55 deg or more. In `bash
-.ci/run` on a clean clone of commit 78576c7, pinned to 2 cores with `taskset -c 0,1` and no
-other run on the machine, it took 119.7 s, so CI runs all 300 samples.
+extracted layout over the same 300 samples, every one held at 55 deg or more. The test runs after
+the OTA's sign-off and simulates the netlist that the sign-off extracted, through `--schematic`.
+On that netlist the 300 samples read the same mean, sigma, least and greatest as on the layout,
+60.754, 0.926, 57.540 and 63.146 deg with the design of commit 74478c0. In `bash .ci/run` on a
+clean clone of commit 78576c7, pinned to 2 cores with `taskset -c 0,1` and no other run on the
+machine, it took 119.7 s, so CI runs all 300 samples.
 
 `make pm-split` splits the spread by device group on the schematic. Each copy of the schematic
 gives every device outside one group `mult=1e9`, with its `m` unchanged, so that only that
@@ -219,4 +222,4 @@ sign-off took 105 s in `make test` and 126 s alone (the spec check 125 s of it, 
 processor time). In `bash .ci/run` on a clean clone of commit f6fa184, pinned to 2 cores with
 `taskset -c 0,1`, it took 428 s, within the 20 minutes the plan allows it, and the whole CI run
 took 16 min 28 s. Each bench's time for one run at ss_cold on one core is in "Benches of the
-OTA".
+OTA", and the time of each step of the latest CI runs in "Continuous integration".

@@ -39,11 +39,11 @@ second review are answered in `docs/review-cases.md`.
 | DR27 | the row's benches do not fit CI | the unit's issue times one transient of sixteen extracted units on one core and on four, which sets the row's short forms, corners and samples | open: the sixteen-tile timing (issue 32) |
 | DR28 | hp_ota5's swing-high row cannot be met at 4.5 V | the locked `ota5.limits.toml` writes the high edge as a headroom row, VDD minus 0.4 V at each supply, with the supply corners at ss_hot_rclow, fs_hot and sf_cold | open: hp_ota5's sizes, swing bench and its headroom test (issue 33) |
 | DR29 | the synapse's packet_firing row measures the neuron's dead-time loss | the row is gone from the locked `synapse.limits.toml`; the locked `unit.limits.toml` holds the pair by the rate span with the synapse as the source, at least 50, at five corners | open: the unit's rate bench (issue 32) |
-| DR30 | CI has no room for the later work | @DR30@ | answered |
+| DR30 | CI has no room for the later work | `make test` prints a time table of its steps, each sign-off's checks and each Tcl test file ("Continuous integration"); the model's fit left CI for `make model-fit`, its parameters a result file whose stamp `make views` checks (tests/test_cards.py: a stale design, model and signoff, and a garbled stamp each fail with `run make model-fit`); three Tcl tests read the sign-off's results or its extracted netlists instead of simulating and extracting again; the Tcl tests run in two processes at once; no test, case, row, corner, sample or fault was dropped. A clean clone of 364f9b9 pinned to 2 cores: 25 min 15 s, `make test` 1515 s, against 31 min 12 s for 74478c0 on the same machine; on 8 cores 12 min 40 s | answered |
 | DR31 | the synapse's compliance row measures charge sharing, not the mirror | the locked compliance row moves SYN and DUMP together from 0.8 to 1.2 V, and the pedestal row takes SYN 5 mV above and below DUMP | open: the synapse's charge bench (issue 30) |
 | DR32 | hp_ota5's stress row is held only where it cannot fail | the locked stress row holds at all 24 corners over every transistor's terminal pairs, the pair of the two supply nets left out | open: the stress bench and its tests (issue 33) |
 | DR33 | the synapse's pedestal at 125 C includes the output drain's leakage | the row stands; the output device's drain on the steered node is kept under about 28 um | open: the synapse's sizes and the pedestal's hand check with leakage (issue 30) |
-| DR34 | the CI cut reads sign-off results before the sign-off runs | @DR34@ | answered |
+| DR34 | the CI cut reads sign-off results before the sign-off runs | the Tcl tests run after `signoff run` in `make test`; `tests/signed.tcl` reads a sign-off's folder only after its report names the configuration, ends PASS or OPEN and lists inputs that are all unchanged, and fails on a missing or garbled report, a partial or failed run, a changed or deleted input, and a missing, repeated or non-numeric figure (tests/signed.test); tests/model.test, tests/neuron.test and tests/ota_pm_mismatch.test read through it | answered |
 | DR35 | the ramp half of the row's crosstalk bench cannot fail | the plan judges the largest difference of VMEM over the whole window | open: the row's crosstalk bench, with the row's limits |
 
 ## Weaknesses found by probes and by reasoning
