@@ -83,3 +83,10 @@ proc signed::netlist {config cell {root ""}} {
     if {![file isfile $path]} { error "no extracted netlist $path: run make signoff" }
     return $path
 }
+
+# A file that the sign-off's run of BENCH at WHERE wrote in its folder
+proc signed::output {config bench where name {root ""}} {
+    set path [file join [signed::folder $config $root] spec $bench $where $name]
+    if {![file isfile $path]} { error "no $name in the sign-off's run of $bench at $where: $path" }
+    return $path
+}

@@ -33,6 +33,14 @@ test signed-read "the named figures of a bench's run, a padded meas line among t
 test signed-open "a run that is open reads as one that passed" -body {
     signed::figures demo ac tt pm_deg [signed_case open verdict OPEN]
 } -result {pm_deg 76.2781}
+test signed-file "a file that a bench's run wrote" -body {
+    set root [signed_case file]
+    signed_write [file join $root build signoff demo spec ac tt bode.txt] "1 73.4\n"
+    file tail [signed::output demo ac tt bode.txt $root]
+} -result bode.txt
+test signed-no-file "a file that the run did not write" -body {
+    signed::output demo ac tt bode.txt [signed_case no_file]
+} -returnCodes error -match glob -result {no bode.txt in the sign-off's run of ac at tt: *}
 test signed-netlist "the netlist that the sign-off extracted" -body {
     file tail [signed::netlist demo hp_demo [signed_case netlist]]
 } -result hp_demo.spice

@@ -27,16 +27,20 @@ def write(tmp_path, text):
     return str(path)
 
 
-def read(path):
-    return cards.read_cards(path, VERSION, DESIGN, MODEL, PARAMETERS)
+CORNERS = ["tt", "ss_cold"]
+
+
+def read(path, corners=CORNERS):
+    return cards.read_cards(path, VERSION, DESIGN, MODEL, PARAMETERS, corners)
 
 
 def test_current_file():
     """The committed file against signoff and the sources as they are now."""
     got = cards.read_cards(os.path.join(ROOT, "views", "hp_ota_models.spice"), cards.signoff_version(),
                            cards.digest(ROOT, "design"), cards.digest(ROOT, "model"),
-                           cards.model_parameters(os.path.join(ROOT, "views", "hp_ota.va")))
-    assert "hp_ota_tt" in got and all(got[name] for name in got)
+                           cards.model_parameters(os.path.join(ROOT, "views", "hp_ota.va")),
+                           cards.limit_corners(os.path.join(ROOT, "signoff", "ota.limits.toml")))
+    assert len(got) == 18 and all(got[name] for name in got)
 
 
 def test_read(tmp_path):
@@ -89,8 +93,27 @@ def test_garbled_card(tmp_path, line, message):
 
 
 def test_no_typical_card(tmp_path):
-    with pytest.raises(cards.CardError, match="no card hp_ota_tt"):
-        read(write(tmp_path, STAMP + "\n" + BODY.replace("hp_ota_tt", "hp_ota_tt2")))
+    with pytest.raises(cards.CardError, match="no card hp_ota_tt: run make model-fit"):
+        read(write(tmp_path, STAMP + "\n" + BODY.replace("hp_ota_tt hp_ota", "hp_ota_tt2 hp_ota")))
+
+
+def test_corner_without_card(tmp_path):
+    with pytest.raises(cards.CardError, match="no card hp_ota_ff_hot"):
+        read(write(tmp_path, STAMP + "\n" + BODY), CORNERS + ["ff_hot"])
+
+
+def test_card_of_no_corner(tmp_path):
+    with pytest.raises(cards.CardError, match="hp_ota_ss_cold is a card of no corner"):
+        read(write(tmp_path, STAMP + "\n" + BODY), ["tt"])
+
+
+def test_limit_corners(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\n')
+    assert cards.limit_corners(str(path)) == ["tt"]
+    path.write_text("kind = 1\n")
+    with pytest.raises(cards.CardError, match="no corners"):
+        cards.limit_corners(str(path))
 
 
 def test_card_short_of_a_parameter(tmp_path):

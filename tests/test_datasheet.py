@@ -142,3 +142,49 @@ def test_compare_stamp_inside_a_line(tmp_path):
     built.write_text("The step at tt. Run: signoff 1.6c, inputs 1234, 2026-12-25.\n")
     committed.write_text("The step at tt. Run: signoff 1.6c, inputs 9876, 2027-03-04.\n")
     datasheet.compare(str(built), str(committed))
+
+
+# the behavioural model's agreement
+AGREEMENT = datasheet.AGREEMENT_HEADING + "\ntt,thd_db,-82.371,-82.307,0.0642,2,dB,ok\nss,gain_db at 0.4577 V,68.432,68.093,0.339,1,dB,ok\n"
+CARDS = "* make model-fit, signoff 1.6c, design 0123456789abcdef, model fedcba9876543210\n"
+
+
+def agreement(tmp_path, text=AGREEMENT, cards=CARDS):
+    a = tmp_path / "agreement.csv"
+    a.write_text(text)
+    c = tmp_path / "hp_ota_models.spice"
+    c.write_text(cards)
+    return str(a), str(c)
+
+
+def test_agreement_read(tmp_path):
+    rows, stamp = datasheet.read_agreement(*agreement(tmp_path))
+    assert rows[1][1] == "gain_db at 0.4577 V" and stamp[2] == "0123456789abcdef"
+    table = datasheet.agreement_table(rows)
+    assert "| ss | open-loop gain with OUT at 0.4577 V, dB | 68.432 | 68.093 | 0.339 dB | 1 dB | yes |" in table
+
+
+def test_agreement_missing(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="run the Tcl tests"):
+        datasheet.read_agreement(str(tmp_path / "none.csv"), str(tmp_path / "none.spice"))
+
+
+@pytest.mark.parametrize("text", [
+    "corner,case,model\n",
+    datasheet.AGREEMENT_HEADING + "\ntt,thd_db,-82.371,-82.307,0.0642,2,dB,maybe\n",
+    datasheet.AGREEMENT_HEADING + "\ntt,thd_db,low,-82.307,0.0642,2,dB,ok\n",
+    datasheet.AGREEMENT_HEADING + "\n",
+])
+def test_agreement_garbled(tmp_path, text):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_agreement(*agreement(tmp_path, text=text))
+
+
+def test_agreement_garbled_card_stamp(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="run make model-fit"):
+        datasheet.read_agreement(*agreement(tmp_path, cards="* hp_ota model parameters\n"))
+
+
+def test_agreement_unknown_case():
+    with pytest.raises(datasheet.DatasheetError, match="unknown case"):
+        datasheet.agreement_table([["tt", "psrr_db", "1", "1", "0", "1", "dB", "ok"]])

@@ -235,7 +235,143 @@ def test_models_file_sets():
     assert text.splitlines()[0].startswith("* make model-fit, ") and text.splitlines()[2] == ""
     named = re.findall(r"^\* (\w+), least icmr_high: ", text, re.M)
     assert len(named) == 1
-    worst = named[0]
-    assert sorted(sets) == sorted({"hp_ota_tt", f"hp_ota_{worst}"})
+    corners = fit.limit_corners(os.path.join(ROOT, "signoff", "ota.limits.toml"))
+    assert list(sets) == [f"hp_ota_{c}" for c in corners] and named[0] in corners
+    assert len(re.findall(r"^\* gain against the output level fitted at [0-9., ]+ V$", text, re.M)) == len(corners)
     for name, params in sets.items():
-        assert params["alpha"] > 0 and params["cc"] > 0, name
+        assert params["alpha"] > 0 and params["cc"] > 0 and params["nlow"] > 0 and params["nhigh"] > 0, name
+
+
+# the corners and the swing scan
+def test_limit_corners(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\n[[corner]]\nname = "ss_cold"\n')
+    assert fit.limit_corners(str(path)) == ["tt", "ss_cold"]
+
+
+@pytest.mark.parametrize("text", ["", '[[corner]]\nprocess = "tt"\n', "[[corner]\n"])
+def test_limit_corners_garbled(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(fit.FitError):
+        fit.limit_corners(str(path))
+
+
+def test_limit_corners_missing(tmp_path):
+    with pytest.raises(fit.FitError, match="no limits file"):
+        fit.limit_corners(str(tmp_path / "none.toml"))
+
+
+def scan(tmp_path, rows):
+    path = tmp_path / "swing.txt"
+    path.write_text("".join(f" {v:.10e}  {g:.10e} \n" for v, g in rows))
+    return str(path)
+
+
+def test_read_swing(tmp_path):
+    rows = [(0.1 + 0.1 * i, 60.0 + i) for i in range(12)]
+    levels, gains = fit.read_swing(scan(tmp_path, rows))
+    assert levels[0] == pytest.approx(0.1) and gains[-1] == pytest.approx(71.0)
+
+
+@pytest.mark.parametrize("rows", [[(0.1 * i, 60.0) for i in range(5)],
+                                  [(0.1 * (12 - i), 60.0) for i in range(12)]])
+def test_read_swing_refuses(tmp_path, rows):
+    with pytest.raises(fit.FitError):
+        fit.read_swing(scan(tmp_path, rows))
+
+
+def test_read_swing_garbled(tmp_path):
+    path = tmp_path / "swing.txt"
+    path.write_text("0.1 60\n0.2 sixty\n")
+    with pytest.raises(fit.FitError, match="garbled"):
+        fit.read_swing(str(path))
+
+
+def test_fitted_levels_every_other_and_the_reference():
+    levels = [0.1 + 3.1 * i / 26 for i in range(27)]
+    chosen = fit.fitted_levels(levels, 0.279, 3.107)
+    inside = [i for i, v in enumerate(levels) if 0.279 < v < 3.107]
+    assert chosen == sorted(set(inside[::2]) | {13})
+    assert 13 in inside[1::2] and 15 not in chosen
+
+
+def test_fitted_levels_too_few():
+    with pytest.raises(fit.FitError, match="too few"):
+        fit.fitted_levels([0.1, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0], 0.3, 2.7)
+
+
+# the output stage's knees
+def test_knee_limits():
+    value, slope = fit.knee(np.array([3.0, -0.2]), 0.1, 2.0)
+    assert value[0] == pytest.approx(1.0, abs=1e-3) and value[1] < 0.01
+    assert slope[0] > 0 and slope[1] > slope[0]
+
+
+STAGE = {"i7": 63e-6, "r2": 23e3, "gm6": 6e-4, "alow": 0.02, "nlow": 0.7, "ahigh": 0.15, "nhigh": 2.0}
+
+
+def test_output_stage_flat_far_from_the_rails():
+    gm, gout, gain, current, _ = fit.output_stage([1.65], dict(STAGE, alow=1e-3, ahigh=1e-3, nlow=8.0, nhigh=8.0))
+    assert gain[0] == pytest.approx(20 * np.log10(6e-4 * 23e3), abs=0.05)
+    assert current[0] == pytest.approx(63e-6, rel=1e-3)
+
+
+def test_output_stage_falls_towards_each_rail():
+    gain = fit.output_stage([0.2, 0.5, 1.65, 2.9, 3.1], STAGE)[2]
+    assert gain[0] < gain[1] < gain[2] and gain[4] < gain[3] < gain[2]
+
+
+def test_output_stage_fit_recovers_knees():
+    levels = np.array([0.1 + 3.1 * i / 26 for i in range(27)])
+    q = dict(STAGE)
+    gains = fit.output_stage(levels, q)[2] + 20.0
+    fine = np.linspace(0.02, 3.28, 3000)
+    curve = fit.output_stage(fine, q)[2] + 20.0
+    peak = curve.max()
+    inside = fine[curve >= peak - 6.0]
+    edges = [float(inside[0]), float(inside[-1])]
+    chosen = fit.fitted_levels(levels, *edges)
+    effective_gm, effective_gout, _, current, _ = fit.output_stage([fit.OUT_REF], q)
+    got, error = fit.solve_output_stage(levels, gains, chosen, edges,
+                                        {"i7": float(current[0]), "r2": 1.0 / float(effective_gout[0]),
+                                         "gm6": float(effective_gm[0])},
+                                        [edges[0] / 2, 1.0, (3.3 - edges[1]) / 2, 1.5])
+    held = [i for i, v in enumerate(levels) if edges[0] < v < edges[1]]
+    assert np.max(np.abs(error[held])) < 0.05
+
+
+def test_output_stage_refuses_a_level_without_current():
+    with pytest.raises(fit.FitError, match="no current"):
+        fit.output_stage([3.2], dict(STAGE, r2=1e3))
+
+
+# the calibration's corrections
+@pytest.mark.parametrize("got,want,factor", [(10.0, 5.1, 0.51), (10.0, 19.9, 1.99)])
+def test_correction_just_inside(got, want, factor):
+    assert fit.correction("scale", got, want, "slew") == pytest.approx(factor)
+
+
+@pytest.mark.parametrize("got,want", [(10.0, 4.9), (10.0, 20.1)])
+def test_correction_just_past(got, want):
+    with pytest.raises(fit.FitError, match="factor of"):
+        fit.correction("scale", got, want, "slew")
+
+
+def test_correction_edges_from_their_rails():
+    assert fit.correction("low", 0.3, 0.27, "edge") == pytest.approx(0.9)
+    assert fit.correction("high", 3.1, 3.12, "edge") == pytest.approx(0.18 / 0.2)
+
+
+def test_correction_edge_off_its_curve():
+    with pytest.raises(fit.FitError, match="factor of"):
+        fit.correction("low", 1.0315, 0.29, "a swing scan with a point off its curve")
+
+
+def test_correction_refuses():
+    with pytest.raises(fit.FitError):
+        fit.correction("low", 0.0, 0.3, "edge")
+    with pytest.raises(fit.FitError):
+        fit.correction("scale", -1.0, 1.0, "slew")
+    with pytest.raises(fit.FitError, match="unknown"):
+        fit.correction("stretch", 1.0, 1.0, "slew")

@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 
 COMMAND = "make model-fit"
 STAMP = re.compile(r"^\* (make [^,]+), signoff (\S+), design ([0-9a-f]{16}), model ([0-9a-f]{16})$")
@@ -50,10 +51,22 @@ def model_parameters(va_path):
     return set(names)
 
 
-def read_cards(path, version, design, model, parameters):
+def limit_corners(path):
+    """The corner names of the OTA's limits, in their order."""
+    try:
+        with open(path, "rb") as fh:
+            names = [c["name"] for c in tomllib.load(fh)["corner"]]
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError):
+        raise CardError(f"no corners in {path}") from None
+    if not names:
+        raise CardError(f"no corners in {path}")
+    return names
+
+
+def read_cards(path, version, design, model, parameters, corners):
     """The parameter sets of PATH by model name, after its stamp is checked against signoff's
-    VERSION and the DESIGN and MODEL digests. A missing, garbled or stale file names the command
-    that renews it."""
+    VERSION and the DESIGN and MODEL digests, one for each of CORNERS. A missing, garbled or
+    stale file names the command that renews it."""
     if not os.path.isfile(path):
         raise CardError(f"missing parameter file {path}: run {COMMAND}")
     with open(path) as fh:
@@ -89,8 +102,13 @@ def read_cards(path, version, design, model, parameters):
             current[name] = float(value)
         else:
             raise CardError(f"{path}:{n}: garbled line '{line}': run {COMMAND}")
-    if TYPICAL not in cards:
-        raise CardError(f"{path}: no card {TYPICAL}: run {COMMAND}")
+    wanted = [f"hp_ota_{c}" for c in corners]
+    for name in wanted:
+        if name not in cards:
+            raise CardError(f"{path}: no card {name}: run {COMMAND}")
+    for name in cards:
+        if name not in wanted:
+            raise CardError(f"{path}: {name} is a card of no corner of the OTA's limits: run {COMMAND}")
     keys = set(cards[TYPICAL])
     for name, card in cards.items():
         if not card or set(card) != keys:
@@ -106,10 +124,11 @@ def main(argv):
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     try:
         cards = read_cards(args.committed, signoff_version(), digest(root, "design"), digest(root, "model"),
-                           model_parameters(os.path.join(root, "views", "hp_ota.va")))
+                           model_parameters(os.path.join(root, "views", "hp_ota.va")),
+                           limit_corners(os.path.join(root, "signoff", "ota.limits.toml")))
         os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
         shutil.copyfile(args.committed, args.out)
-        print(f"cards: {args.committed} is current, {len(cards)} cards ({', '.join(cards)}); copied to {args.out}")
+        print(f"cards: {args.committed} is current, a card for each of its {len(cards)} corners; copied to {args.out}")
     except CardError as err:
         print(f"cards: {err}", file=sys.stderr)
         return 1

@@ -88,6 +88,66 @@ def read_result(path, heading, command, digest):
     return {"command": match.group(1), "signoff": match.group(2), "design": match.group(3), "rows": rows}
 
 
+AGREEMENT_HEADING = "corner,case,model,transistor,error,limit,unit,verdict"
+CARD_STAMP = re.compile(r"^\* (make model-fit), signoff (\S+), design ([0-9a-f]{16}), model ([0-9a-f]{16})$")
+
+
+def read_agreement(path, cards):
+    """The side-by-side test's cases that the model's fit is not fitted to, and the stamp of the
+    parameter file CARDS they ran with. A missing or garbled file is an error."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"no {path}: run the Tcl tests (make unit), whose tests/model.test writes it")
+    with open(path) as fh:
+        lines = fh.read().strip("\n").splitlines()
+    if not lines or lines[0] != AGREEMENT_HEADING:
+        raise DatasheetError(f"{path}: garbled, no heading '{AGREEMENT_HEADING}'")
+    rows = []
+    for n, line in enumerate(lines[1:], 2):
+        fields = line.split(",")
+        if len(fields) != 8 or fields[7] not in ("ok", "off"):
+            raise DatasheetError(f"{path}:{n}: garbled line '{line}'")
+        for value in fields[2:6]:
+            number(value, f"{path}:{n}")
+        rows.append(fields)
+    if not rows:
+        raise DatasheetError(f"{path}: no cases")
+    if not os.path.isfile(cards):
+        raise DatasheetError(f"no parameter file {cards}")
+    with open(cards) as fh:
+        match = CARD_STAMP.match(fh.readline().strip())
+    if not match:
+        raise DatasheetError(f"{cards}: garbled first line: run make model-fit")
+    return rows, match.groups()
+
+
+CASE_LABELS = {
+    "starved_gbw1": "GBW at the first starved level, MHz",
+    "starved_gbw2": "GBW at the second starved level, MHz",
+    "sr_starved_vus": "step's slew from 10 % to 50 %, V/us",
+    "out_end_v": "step's OUT after 2 us, V",
+    "out_top_v": "2 Vpp follower's top, V",
+    "out_bottom_v": "2 Vpp follower's bottom, V",
+    "thd_db": "2 Vpp follower's THD at 10 kHz, dB",
+}
+
+
+def case_label(case):
+    match = re.fullmatch(r"gain_db at (\S+) V", case)
+    if match:
+        return f"open-loop gain with OUT at {match.group(1)} V, dB"
+    if case not in CASE_LABELS:
+        raise DatasheetError(f"the model's agreement names an unknown case '{case}'")
+    return CASE_LABELS[case]
+
+
+def agreement_table(rows):
+    lines = ["| corner | case | model | extracted OTA | error | limit | within |", "|---|---|---|---|---|---|---|"]
+    for corner, case, model, transistor, error, limit, unit, verdict in rows:
+        lines.append(f"| {corner} | {case_label(case)} | {model} | {transistor} | {error} {unit} | {limit} {unit} | "
+                     f"{'yes' if verdict == 'ok' else 'no'} |")
+    return "\n".join(lines)
+
+
 def read_limits(path):
     with open(path, "rb") as fh:
         data = tomllib.load(fh)
@@ -392,6 +452,10 @@ def build(root, out):
     if os.path.getsize(os.path.join(out, "datasheet", "layout.png")) > PLOT_BYTES:
         raise DatasheetError("the layout picture is over 200 kB")
 
+    agreement, card_stamp = read_agreement(os.path.join(root, "build", "tests", "model", "agreement.csv"),
+                                           os.path.join(root, "views", "hp_ota_models.spice"))
+    missed = sum(1 for row in agreement if row[7] == "off")
+
     area = values["area"][0][1]
     text = f"""<!-- written by make datasheet (views/datasheet.py); renew with make datasheet and copy build/datasheet into docs -->
 # hp_ota datasheet
@@ -465,6 +529,19 @@ The open-loop gain against the output level at {", ".join(swing_corners)}, from 
 bench's scan. {run}
 
 ![gain against output level](datasheet/swing.png)
+
+## Behavioural model
+
+`views/hp_ota.va` with a parameter card for each corner in `views/hp_ota_models.spice` stands in
+for the OTA where many are simulated at once ("Behavioural model of hp_ota"). The table gives
+its agreement with the extracted OTA at each case that its fit is not fitted to, at the corners
+that the side-by-side test holds: the starved cases at tt and at the corner of the narrowest
+input range, and the open-loop gain at each output level inside the 6 dB window and the 2 Vpp
+follower's THD at 10 kHz at tt and at the two corners where the model differs most. {missed} of
+{len(agreement)} cases lie outside their limit.
+Run: tests/model.test in make test, cards of `{card_stamp[0]}`, signoff {card_stamp[1]}, design {card_stamp[2]}, model {card_stamp[3]}.
+
+{agreement_table(agreement)}
 
 ## Layout
 

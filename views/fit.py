@@ -2,16 +2,19 @@
 """hp_ota behavioural model fit"""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import re
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 from scipy import optimize
 
 CONFIG = "signoff/ota.toml"
+LIMITS = "signoff/ota.limits.toml"
 SCHEMATIC = "build/spice/hp_ota.spice"
 REPLICAS = "build/views/fit_replicas.spice"
 FIT_CONFIG = "views/fit.toml"
@@ -27,10 +30,13 @@ CL = 2e-12
 C1 = 0.15e-12
 CO = 0.2e-12
 
-# ac runs at input levels this far from the 10 % tail drop, for the exponents of gm1 and of
-# the first stage's gain; they stay clear of the levels that the side-by-side test holds
+# ac runs at input levels this far from the 10 % tail drop, for the exponent of gm1; they stay
+# clear of the levels that the side-by-side test holds
 EXPONENT_OFFSETS = [-0.3, -0.2, 0.6, 0.7]
 VDD = 3.3
+
+# The ac bench holds OUT at this level, where the gain, GBW and phase margin are fitted
+OUT_REF = 1.65
 
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
@@ -140,6 +146,49 @@ def read_values_csv(path, row):
     return out
 
 
+def limit_corners(path):
+    """The corner names of a limits file, in its order."""
+    if not os.path.isfile(path):
+        raise FitError(f"no limits file {path}")
+    with open(path, "rb") as fh:
+        try:
+            data = tomllib.load(fh)
+        except tomllib.TOMLDecodeError as err:
+            raise FitError(f"{path}: {err}") from None
+    names = [c.get("name") for c in data.get("corner", [])]
+    if not names or not all(isinstance(n, str) and re.fullmatch(r"\w+", n) for n in names):
+        raise FitError(f"{path}: no corners, or a corner without a name")
+    return names
+
+
+def read_swing(path):
+    """The swing bench's scan: output levels, rising, and the open-loop gain in dB at each."""
+    if not os.path.isfile(path):
+        raise FitError(f"no swing scan {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError:
+        raise FitError(f"{path}: garbled") from None
+    if data.shape[0] < 10 or data.shape[1] < 2 or not np.all(np.isfinite(data[:, :2])):
+        raise FitError(f"{path}: too few or garbled points")
+    levels, gains = data[:, 0], data[:, 1]
+    if np.any(np.diff(levels) <= 0):
+        raise FitError(f"{path}: the levels do not rise")
+    return levels, gains
+
+
+def fitted_levels(levels, low, high):
+    """The scan's levels that the output stage is fitted to: every other one inside the 6 dB
+    window, from the first, and the ac bench's own level, where the gain itself is fitted. The
+    others in the window are left for the side-by-side test."""
+    inside = [i for i, v in enumerate(levels) if low < v < high]
+    if len(inside) < 6:
+        raise FitError(f"the swing scan has {len(inside)} levels inside its window, too few to fit")
+    chosen = set(inside[::2])
+    chosen.update(i for i in inside if abs(levels[i] - OUT_REF) < 1e-6)
+    return sorted(chosen)
+
+
 def logistic(y):
     return 1.0 / (1.0 + np.exp(-np.clip(y, -40.0, 40.0)))
 
@@ -241,6 +290,93 @@ def solve_small_signal(gain_db, gbw_hz, pm_deg, fixed):
     return p
 
 
+def softplus(y, a):
+    y = np.asarray(y, float)
+    return np.where(a * y > 40.0, y, np.log1p(np.exp(np.minimum(a * y, 40.0))) / a)
+
+
+def knee(v, a, n):
+    """The model's saturation factor of a drain voltage V and its derivative."""
+    vv = softplus(v, 50.0)
+    base = vv ** n + a ** n
+    return vv / base ** (1.0 / n), a ** n * base ** (-1.0 / n - 1.0) * logistic(50.0 * np.asarray(v, float))
+
+
+def output_stage(levels, q):
+    """The model's second stage at each output level, as its equations give it with no load:
+    the transconductance from the inner node, the output conductance, the DC gain in dB, and
+    M7's current. Q holds i7, r2, gm6, alow, nlow, ahigh, nhigh."""
+    v = np.asarray(levels, float)
+    slow, dslow = knee(v, q["alow"], q["nlow"])
+    shigh, dshigh = knee(VDD - v, q["ahigh"], q["nhigh"])
+    source = q["i7"] + (0.5 * VDD - v) / (2.0 * q["r2"])
+    current = source * shigh
+    share = current / (q["i7"] * slow)
+    if np.any(share <= 0):
+        raise FitError("output stage: no current at a level")
+    sigma = -np.expm1(-20.0 * share)
+    gm = q["gm6"] * sigma * slow
+    g6 = sigma * slow / (2.0 * q["r2"]) + q["i7"] * share * dslow
+    g7 = shigh / (2.0 * q["r2"]) + source * dshigh
+    gout = g6 + g7
+    return gm, gout, 20.0 * np.log10(gm / gout), current, (sigma * slow + shigh) / 2.0
+
+
+def solve_output_stage(levels, gains, fit, edges, effective, start):
+    """alow, nlow, ahigh and nhigh that give the transistor level's gain against the output
+    level at the scan points FIT, relative to its gain at OUT_REF, and its 6 dB EDGES; and r2,
+    gm6 and i7 such that at OUT_REF the stage has the EFFECTIVE small-signal gm6 and r2 and M7's
+    current of the fit. Returns the parameters and the shape's error in dB at every level."""
+    levels = np.asarray(levels, float)
+    gains = np.asarray(gains, float)
+    reference = float(np.interp(OUT_REF, levels, gains))
+    fine = np.linspace(0.02, VDD - 0.02, 1300)
+
+    def complete(x):
+        q = {"alow": x[0], "nlow": x[1], "ahigh": x[2], "nhigh": x[3], "i7": effective["i7"],
+             "r2": effective["r2"], "gm6": effective["gm6"]}
+        # r2 sets the conductance left at OUT_REF once the knees' share is taken, and i7 and gm6
+        # the current and transconductance there; each pass refines them from the last
+        for _ in range(6):
+            gm, gout, _, current, linear = output_stage([OUT_REF], q)
+            q["i7"] *= effective["i7"] / current[0]
+            q["gm6"] *= effective["gm6"] / gm[0]
+            rest = 1.0 / effective["r2"] - (gout[0] - linear[0] / q["r2"])
+            if rest <= 0:
+                raise FitError("output stage: the knees alone exceed the output conductance")
+            q["r2"] = linear[0] / rest
+        return q
+
+    def relative(q, at):
+        return output_stage(at, q)[2] - output_stage([OUT_REF], q)[2][0] + reference
+
+    def window(q):
+        curve = relative(q, fine)
+        peak = np.argmax(curve)
+        drop = curve - (curve[peak] - 6.0)
+        below = np.nonzero(drop[:peak] < 0)[0]
+        above = np.nonzero(drop[peak:] < 0)[0]
+        if below.size == 0 or above.size == 0:
+            return np.array([fine[0], fine[-1]])
+        i = below[-1]
+        j = peak + above[0]
+        low = fine[i] + (fine[i + 1] - fine[i]) * (-drop[i]) / (drop[i + 1] - drop[i])
+        high = fine[j - 1] + (fine[j] - fine[j - 1]) * drop[j - 1] / (drop[j - 1] - drop[j])
+        return np.array([low, high])
+
+    def residual(x):
+        try:
+            q = complete(x)
+        except FitError:
+            return np.full(len(fit) + 2, 1e3)
+        shape = relative(q, levels[fit]) - gains[fit]
+        return np.concatenate([shape, (window(q) - np.asarray(edges)) / 0.01])
+
+    result = optimize.least_squares(residual, start, bounds=([0.005, 0.3, 0.005, 0.3], [2.0, 8.0, 2.0, 8.0]))
+    q = complete(result.x)
+    return q, relative(q, levels) - gains
+
+
 def sim(args, out):
     """The text that signoff sim printed with ARGS. It exits 1 when a row is missed, which is no
     error here; any other failure is."""
@@ -253,15 +389,11 @@ def sim(args, out):
     return text
 
 
-def fit_corner(corner, outdir, jobs):
-    base = os.path.join(outdir, corner)
-    text = sim([CONFIG, *BENCHES, "--corner", corner, "-j", str(jobs)], os.path.join(base, "benches"))
-    fig = {bench: figures(text, bench, corner) for bench in BENCHES}
-    text = sim([FIT_CONFIG, "fit", "--corner", corner], os.path.join(base, "fit"))
-    bench = figures(text, "fit", corner)
-
+def fit_corner(corner, fig, bench, runs, base):
+    """The parameter set of CORNER from the extracted OTA's bench figures FIG, the fit bench's
+    figures BENCH and the folder RUNS of those runs; the corner's own runs go under BASE."""
     # tail
-    tail_file = os.path.join(base, "fit", "spec", "fit", corner, "tail.txt")
+    tail_file = os.path.join(runs, "fit", "spec", "fit", corner, "tail.txt")
     if not os.path.isfile(tail_file):
         raise FitError(f"no tail sweep {tail_file}")
     data = np.loadtxt(tail_file)
@@ -274,10 +406,10 @@ def fit_corner(corner, outdir, jobs):
     drop10 = need(fig["icmr"], "tail_drop10_v", f"icmr at {corner}")
     levels = [round(drop10 + d, 3) for d in EXPONENT_OFFSETS]
     at = ",".join(f"{v:g}" for v in levels)
-    text = sim([CONFIG, "ac", "--corner", corner, "--at", f"vcm={at}"], os.path.join(base, "levels"))
+    text = sim([CONFIG, "ac", "--corner", corner, "--at", f"vcm={at}", "-j", "1"], os.path.join(base, "levels"))
     gbw_ratio, gain_ratio, shares = [], [], []
     for v in levels:
-        f = figures(text, "ac", f"{corner} vcm={v:g}")
+        f = figures(text, "ac", f"{corner} vcm={float(v)}")
         gbw_ratio.append(need(f, "gbw_mhz", "ac") / need(fig["ac"], "gbw_mhz", "ac"))
         gain_ratio.append(10 ** ((need(f, "gain_db", "ac") - need(fig["ac"], "gain_db", "ac")) / 20))
         shares.append(shape(v))
@@ -290,6 +422,15 @@ def fit_corner(corner, outdir, jobs):
              "r2": need(bench, "rout_mohm", "fit") * 1e6, "c1": C1, "co": CO}
     p = solve_small_signal(need(fig["ac"], "gain_db", "ac"), need(fig["ac"], "gbw_mhz", "ac") * 1e6,
                            need(fig["ac"], "pm_deg", "ac"), fixed)
+
+    # the output stage's knees from the swing scan, at every other level of its window
+    i7 = need(bench, "i7_ua", "fit") * 1e-6
+    scan_levels, scan_gains = read_swing(os.path.join(runs, "benches", "spec", "swing", corner, "swing.txt"))
+    edges = [need(fig["swing"], "out_low_v", "swing"), need(fig["swing"], "out_high_v", "swing")]
+    fit = fitted_levels(scan_levels, *edges)
+    stage, shape_error = solve_output_stage(scan_levels, scan_gains, fit, edges,
+                                            {"i7": i7, "r2": p["r2"], "gm6": p["gm6"]},
+                                            [edges[0] / 2, 1.0, (VDD - edges[1]) / 2, 1.5])
 
     # Slew: the rising edge's tail follows OUT from 0.6 to 1.4 V, the falling edge's the input at 0.5 V
     v = np.linspace(0.6, 1.4, 81)
@@ -306,7 +447,6 @@ def fit_corner(corner, outdir, jobs):
     vtbias = -intercept / slope
 
     # quiescent current: the supply bench's follower sits at 1.65 V
-    i7 = need(bench, "i7_ua", "fit") * 1e-6
     idd = need(fig["supply"], "idd_ua", "supply") * 1e-6
     irest = idd - IREF - i7 - tail["itail"] * shape(1.65)
     if irest < 0:
@@ -321,14 +461,18 @@ def fit_corner(corner, outdir, jobs):
         "vos": need(fig["offset"], "vos_mv", "offset") * 1e-3, "cin": need(bench, "cin_pf", "fit") * 1e-12,
         "vref": VREF, "lambda": tail["lambda"], "vtail": tail["vtail"], "wtail": tail["wtail"],
         "alpha": alpha, "gamma": gamma,
-        "cc": p["cc"], "rz": p["rz"], "gm6": p["gm6"], "r2": p["r2"], "co": CO, "i7": i7,
-        "alow": need(fig["swing"], "out_low_v", "swing") / 2,
-        "ahigh": (VDD - need(fig["swing"], "out_high_v", "swing")) / 2, "kbias": kbias, "vtbias": vtbias, "itail": tail["itail"], "irest": irest,
+        "cc": p["cc"], "rz": p["rz"], "gm6": stage["gm6"], "r2": stage["r2"], "co": CO, "i7": stage["i7"],
+        "alow": stage["alow"], "ahigh": stage["ahigh"], "nlow": stage["nlow"], "nhigh": stage["nhigh"],
+        "kbias": kbias, "vtbias": vtbias, "itail": tail["itail"], "irest": irest,
         "white": white, "flicker": flicker,
     }
     calibrate(corner, params, fig, base)
+    held = [i for i, v in enumerate(scan_levels) if edges[0] < v < edges[1] and i not in fit]
     notes = {"tail_drop10_v": drop10, "tail_rms": tail["tail_rms"], "levels": levels,
-             "gbw_hand_mhz": p["gm1"] / (2 * math.pi * p["cc"]) / 1e6}
+             "gbw_hand_mhz": p["gm1"] / (2 * math.pi * p["cc"]) / 1e6,
+             "fitted_levels": [float(scan_levels[i]) for i in fit],
+             "shape_fitted_db": float(np.max(np.abs(shape_error[fit]))),
+             "shape_held_db": float(np.max(np.abs(shape_error[held]))) if held else 0.0}
     return params, notes
 
 
@@ -366,25 +510,39 @@ def calibrate(corner, params, fig, base):
             fh.write(model_card(f"hp_ota_{corner}", params) + "\n")
         netlist = os.path.join(folder, "hp_ota.spice")
         wrapper(netlist, models, f"hp_ota_{corner}")
-        text = sim([MODEL_CONFIG, *benches, "--corner", corner, "--schematic", "-D", f"schematic={netlist}"],
-                   os.path.join(folder, "runs"))
+        text = sim([MODEL_CONFIG, *benches, "--corner", corner, "--schematic", "-D", f"schematic={netlist}",
+                    "-j", "1"], os.path.join(folder, "runs"))
         for bench, figure, param, how in CALIBRATED:
             got = need(figures(text, bench, corner), figure, f"model {bench}")
             want = need(fig[bench], figure, bench)
-            unit = 1e-3 if figure == "vos_mv" else 1.0
-            if how in ("low", "high"):
-                # an edge lies from its rail about in proportion to the device's saturation voltage
-                rail = 0.0 if how == "low" else VDD
-                if abs(got - rail) <= 0:
-                    raise FitError(f"model swing at {corner}: edge {figure} on the rail")
-                params[param] *= abs(want - rail) / abs(got - rail)
-            elif how == "scale":
-                if got <= 0:
-                    raise FitError(f"model {bench} at {corner}: {figure} = {got}")
-                params[param] *= want / got
-            else:
+            if how == "shift":
+                unit = 1e-3 if figure == "vos_mv" else 1.0
                 params[param] += (want - got) * unit
+            else:
+                params[param] *= correction(how, got, want, f"model {bench} at {corner}, round {n + 1}: {figure}")
             print(f"fit: {corner} round {n + 1}: {figure} model {got:g}, transistor level {want:g}", flush=True)
+
+
+def correction(how, got, want, what):
+    """The factor that brings a scaled parameter's figure GOT to WANT: their ratio, or for a swing
+    edge ("low" or "high") the ratio of their distances from the rail, since an edge lies from
+    its rail about in proportion to the device's knee. A run that the fit has placed near its
+    target needs a small correction, so a factor outside 0.5 to 2 is an error: it means the
+    model's run went wrong, such as a swing scan with a point off its curve."""
+    if how in ("low", "high"):
+        rail = 0.0 if how == "low" else VDD
+        if abs(got - rail) <= 0:
+            raise FitError(f"{what}: the edge lies on the rail")
+        factor = abs(want - rail) / abs(got - rail)
+    elif how == "scale":
+        if got <= 0:
+            raise FitError(f"{what} = {got}")
+        factor = want / got
+    else:
+        raise FitError(f"{what}: unknown correction '{how}'")
+    if not 0.5 <= factor <= 2.0:
+        raise FitError(f"{what} {got:g} against {want:g} would change its parameter by a factor of {factor:.3g}")
+    return factor
 
 
 def model_card(name, params):
@@ -404,20 +562,36 @@ def main(argv):
     args = parser.parse_args(argv)
 
     try:
+        corners = limit_corners(LIMITS)
         write_replicas(SCHEMATIC, REPLICAS)
-        text = sim([CONFIG, "icmr", "-j", str(args.jobs)], os.path.join(args.dir, "icmr"))
-        values = read_values_csv(os.path.join(args.dir, "icmr", "spec", "values.csv"), "icmr_high")
+
+        # the extracted OTA's benches and the fit bench at every corner
+        runs = args.dir
+        text = sim([CONFIG, *BENCHES, "-j", str(args.jobs)], os.path.join(runs, "benches"))
+        fig = {c: {bench: figures(text, bench, c) for bench in BENCHES} for c in corners}
+        values = read_values_csv(os.path.join(runs, "benches", "spec", "values.csv"), "icmr_high")
         worst = worst_corner(values)
         print(f"fit: least icmr_high at {worst}", flush=True)
+        text = sim([FIT_CONFIG, "fit", "-j", str(args.jobs)], os.path.join(runs, "fit"))
+        bench = {c: figures(text, "fit", c) for c in corners}
+
+        # each corner's own fit, its runs one core each
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            jobs = {c: pool.submit(fit_corner, c, fig[c], bench[c], runs, os.path.join(runs, c)) for c in corners}
+            results = {c: jobs[c].result() for c in corners}
+
         cards = []
-        for corner in dict.fromkeys([TYPICAL, worst]):
-            params, notes = fit_corner(corner, args.dir, args.jobs)
+        for corner in corners:
+            params, notes = results[corner]
             print(f"fit: {corner}: gm1 {params['gm1'] * 1e6:.4g} uS, GBW by hand {notes['gbw_hand_mhz']:.4g} MHz, "
                   f"tail drop 10 % at {notes['tail_drop10_v']} V, alpha {params['alpha']:.3f}, "
-                  f"gamma {params['gamma']:.3f}", flush=True)
+                  f"gamma {params['gamma']:.3f}, output stage {notes['shape_fitted_db']:.2f} dB off at its fitted "
+                  f"levels and {notes['shape_held_db']:.2f} dB at the others", flush=True)
             least = ", least icmr_high" if corner == worst else ""
             cards.append(f"* {corner}{least}: tail drops 10 % at {notes['tail_drop10_v']} V; exponents from ac at "
                          + ", ".join(f"{v:g}" for v in notes["levels"]) + " V\n"
+                         + "* gain against the output level fitted at "
+                         + ", ".join(f"{v:.4f}" for v in notes["fitted_levels"]) + " V\n"
                          + model_card(f"hp_ota_{corner}", params))
         with open(args.out, "w") as fh:
             fh.write(f"* {args.stamp}\n* hp_ota model parameters, fitted by views/fit.py\n\n")

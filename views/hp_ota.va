@@ -36,6 +36,8 @@ module hp_ota(VDD, VSS, INP, INN, OUT, IBIAS);
     parameter real i7 = 60e-6 from (0:inf);
     parameter real alow = 0.1 from (0:inf);
     parameter real ahigh = 0.1 from (0:inf);
+    parameter real nlow = 2.0 from (0:inf);
+    parameter real nhigh = 2.0 from (0:inf);
 
     // bias pin: a PMOS diode to VDD, i = kbias (vsg - vtbias)^2, and the rest of the quiescent current
     parameter real kbias = 1e-4 from (0:inf);
@@ -56,6 +58,15 @@ module hp_ota(VDD, VSS, INP, INN, OUT, IBIAS);
             if (y > 40) logistic = 1.0;
             else if (y < -40) logistic = exp(-40);
             else logistic = 1.0 / (1.0 + exp(-y));
+        end
+    endfunction
+
+    // a voltage V against a knee at A of sharpness N: V / (V^N + A^N)^(1/N), near one far above A
+    analog function real knee;
+        input v, a, n;
+        real v, a, n;
+        begin
+            knee = v / pow(pow(v, n) + pow(a, n), 1.0 / n);
         end
     endfunction
 
@@ -94,12 +105,13 @@ module hp_ota(VDD, VSS, INP, INN, OUT, IBIAS);
         I(nz, OUT) <+ cc * ddt(V(nz, OUT));
 
         // Second stage: M7 sources i7 and M6 sinks i6 >= 0, each with half the output
-        // conductance. Each leaves saturation as tanh of its drain voltage over alow or ahigh,
-        // which bounds OUT within the rails and sets the swing's 6 dB edges.
+        // conductance. Each leaves saturation by the knee of its drain voltage, at alow or ahigh
+        // with the sharpness nlow or nhigh, which bounds OUT within the rails and shapes the gain
+        // against the output level up to the swing's 6 dB edges.
         vout = V(OUT, VSS);
         x = 1.0 + (gm6 * V(n1, VSS) + (vout - 0.5 * vdd) / (2.0 * r2)) / i7;
-        i6 = i7 * softplus(x, 20.0) * tanh(softplus(vout, 50.0) / alow);
-        isource = (i7 + (0.5 * vdd - vout) / (2.0 * r2)) * tanh(softplus(vdd - vout, 50.0) / ahigh);
+        i6 = i7 * softplus(x, 20.0) * knee(softplus(vout, 50.0), alow, nlow);
+        isource = (i7 + (0.5 * vdd - vout) / (2.0 * r2)) * knee(softplus(vdd - vout, 50.0), ahigh, nhigh);
         I(VDD, OUT) <+ isource;
         I(OUT, VSS) <+ i6 + co * ddt(vout);
 

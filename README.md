@@ -340,7 +340,7 @@ committed copy in `views/` equal to the fresh one.
 | `views/hp_ota.sym` | the xschem symbol, pins in the order of the `.subckt` line | `views/symbol.tcl` from `build/spice/hp_ota.spice` |
 | `views/hp_ota.lef` | the LEF abstract for a Magic or OpenROAD floorplan, pins on their metal4 labels and every other shape an obstruction | Magic's `lef write -hide` on `build/mag/hp_ota.mag`, run by `views/lef.tcl` |
 | `views/hp_ota.va` | the Verilog-A behavioural model, with the ports of the `.subckt` line, compiled by OpenVAF into `build/views/hp_ota.osdi` | written by hand ("Behavioural model of hp_ota") |
-| `views/hp_ota_models.spice` | the model's parameter sets, `hp_ota_tt` and one for the corner of the narrowest input range | `views/fit.py` from runs of the extracted OTA |
+| `views/hp_ota_models.spice` | the model's parameter cards, one for each corner of the OTA's limits, `hp_ota_tt` to `hp_ota_ss_hot_rchigh` | `views/fit.py` from runs of the extracted OTA (`make model-fit`) |
 | `docs/hp_ota_datasheet.md` | the datasheet, with its plots in `docs/datasheet/` | `views/datasheet.py` (`make datasheet`) from the last sign-off and the result files in `docs/results/` |
 
 | pin | direction | net |
@@ -542,8 +542,9 @@ Built so far:
 - The OTA at the 13 crossings of its ranges (`make crossings`): every binding row is met at the
   3.3 V crossings, and at 3.0 V only swing_high is missed ("Crossings of the OTA's ranges").
 - The OTA's xschem symbol and LEF in `views/`, held equal to fresh ones by signoff.
-- The OTA's Verilog-A model, fitted to the extracted OTA at tt and ss_cold by `make model-fit`
-  and held to it side by side, also where the tail starves ("Behavioural model of hp_ota").
+- The OTA's Verilog-A model, with a card for each of the 18 corners fitted to the extracted OTA by
+  `make model-fit`, and held to it side by side where the tail starves, over the output swing
+  and in the 2 Vpp follower's THD ("Behavioural model of hp_ota").
 - The OTA's datasheet, `docs/hp_ota_datasheet.md`, written from the sign-off and held equal to it
   in CI.
 - The neuron: the OTA as integrator on a 2.1 pF MiM capacitor, a reset switch, a comparator and
@@ -554,6 +555,6 @@ Built so far:
   its five planted faults caught ("The integrate-and-fire neuron, hp_neuron").
 
 Everything not built or not met yet stands in `signoff/pending`, which `make test` prints
-whole. The open items are two listed misses of the Verilog-A model and the later work: the
+whole. The open items are four listed misses of the Verilog-A model and the later work: the
 synapse, the row's unit of one neuron and one synapse, the 4 x 4 row and the 5 V output option,
 each with its rows of the locked limits.

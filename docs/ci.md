@@ -22,7 +22,7 @@ specification allows CI 60 minutes on a 2-core machine.
 | datasheet-check | the datasheet written again and its figures compared with `docs/hp_ota_datasheet.md` |
 
 The Tcl tests run after the sign-off because three of them read its results. `tests/model.test`
-takes the extracted OTA's ac, slew, swing and icmr figures at tt and ss_cold from the OTA's
+takes the extracted OTA's ac, slew, swing, icmr and thd figures and its swing scans from the OTA's
 sign-off, which runs those benches at every corner, and runs the step, follower and starved ac
 cases on the netlist that the sign-off extracted. `tests/neuron.test` runs its start, reset and
 supply benches on the neuron's extracted netlist, since the sign-off runs no bench that no row

@@ -6,7 +6,7 @@ NMOS mirror load, an NMOS common-source second stage, and Miller compensation wi
 resistor, laid out from the hyaprim primitives. It drives a load of up to 2 pF and keeps its
 open-loop gain within 6 dB of its peak from 0.29 V to 3.062 V of output at every corner.
 
-Run: signoff 1.6c, signoff/ota.toml, inputs 484791d0c8abab08, 2026-12-25.
+Run: signoff 1.6c, signoff/ota.toml, inputs cb7126dd3cdd51db, 2026-12-26.
 
 ## Pins
 
@@ -133,21 +133,82 @@ Run: `make mc N=300`, signoff 1.6c, design e4a66d842c1ee55d.
 ## Plots
 
 Open-loop gain and phase at tt and at ss_hot_rclow, the corner of the least phase margin, from
-the ac bench. Run: signoff 1.6c, signoff/ota.toml, inputs 484791d0c8abab08, 2026-12-25.
+the ac bench. Run: signoff 1.6c, signoff/ota.toml, inputs cb7126dd3cdd51db, 2026-12-26.
 
 ![open-loop Bode plot](datasheet/bode.png)
 
-The unity-gain follower's 1 V step at tt, from the slew bench. Run: signoff 1.6c, signoff/ota.toml, inputs 484791d0c8abab08, 2026-12-25.
+The unity-gain follower's 1 V step at tt, from the slew bench. Run: signoff 1.6c, signoff/ota.toml, inputs cb7126dd3cdd51db, 2026-12-26.
 
 ![follower step](datasheet/step.png)
 
 The open-loop gain against the output level at tt, ff_cold, ss_hot, from the swing
-bench's scan. Run: signoff 1.6c, signoff/ota.toml, inputs 484791d0c8abab08, 2026-12-25.
+bench's scan. Run: signoff 1.6c, signoff/ota.toml, inputs cb7126dd3cdd51db, 2026-12-26.
 
 ![gain against output level](datasheet/swing.png)
 
+## Behavioural model
+
+`views/hp_ota.va` with a parameter card for each corner in `views/hp_ota_models.spice` stands in
+for the OTA where many are simulated at once ("Behavioural model of hp_ota"). The table gives
+its agreement with the extracted OTA at each case that its fit is not fitted to, at the corners
+that the side-by-side test holds: the starved cases at tt and at the corner of the narrowest
+input range, and the open-loop gain at each output level inside the 6 dB window and the 2 Vpp
+follower's THD at 10 kHz at tt and at the two corners where the model differs most. 4 of
+47 cases lie outside their limit.
+Run: tests/model.test in make test, cards of `make model-fit`, signoff 1.6c, design e4a66d842c1ee55d, model 9fc38d45efc1471a.
+
+| corner | case | model | extracted OTA | error | limit | within |
+|---|---|---|---|---|---|---|
+| ss_cold | GBW at the first starved level, MHz | 17.066 | 16.886 | 1.07 % | 10 % | yes |
+| ss_cold | GBW at the second starved level, MHz | 16.095 | 15.68 | 2.65 % | 10 % | yes |
+| ss_cold | step's slew from 10 % to 50 %, V/us | 8.7976 | 10.413 | 15.5 % | 15 % | no |
+| ss_cold | step's OUT after 2 us, V | 2.3773 | 2.3593 | 0.018 V | 0.05 V | yes |
+| ss_cold | 2 Vpp follower's top, V | 2.4792 | 2.428 | 0.0512 V | 0.05 V | no |
+| ss_cold | 2 Vpp follower's bottom, V | 0.49999 | 0.49996 | 3e-05 V | 0.05 V | yes |
+| tt | GBW at the first starved level, MHz | 15.426 | 15.323 | 0.672 % | 10 % | yes |
+| tt | GBW at the second starved level, MHz | 14.706 | 14.439 | 1.85 % | 10 % | yes |
+| tt | step's slew from 10 % to 50 %, V/us | 10.665 | 12.206 | 12.6 % | 15 % | yes |
+| tt | step's OUT after 2 us, V | 2.5718 | 2.55 | 0.0218 V | 0.05 V | yes |
+| tt | 2 Vpp follower's top, V | 2.4993 | 2.5008 | 0.0015 V | 0.05 V | yes |
+| tt | 2 Vpp follower's bottom, V | 0.49982 | 0.49973 | 9e-05 V | 0.05 V | yes |
+| tt | open-loop gain with OUT at 0.4577 V, dB | 70.463 | 70.106 | 0.357 dB | 1 dB | yes |
+| tt | open-loop gain with OUT at 0.6962 V, dB | 71.992 | 71.51 | 0.481 dB | 1 dB | yes |
+| tt | open-loop gain with OUT at 0.9346 V, dB | 72.691 | 72.291 | 0.401 dB | 1 dB | yes |
+| tt | open-loop gain with OUT at 1.1731 V, dB | 73.074 | 72.809 | 0.266 dB | 1 dB | yes |
+| tt | open-loop gain with OUT at 1.4115 V, dB | 73.307 | 73.182 | 0.125 dB | 1 dB | yes |
+| tt | open-loop gain with OUT at 1.8885 V, dB | 73.549 | 73.627 | 0.0782 dB | 1 dB | yes |
+| tt | open-loop gain with OUT at 2.1269 V, dB | 73.592 | 73.694 | 0.102 dB | 1 dB | yes |
+| tt | open-loop gain with OUT at 2.3654 V, dB | 73.567 | 73.611 | 0.0438 dB | 1 dB | yes |
+| tt | open-loop gain with OUT at 2.6038 V, dB | 73.386 | 73.282 | 0.105 dB | 1 dB | yes |
+| tt | open-loop gain with OUT at 2.8423 V, dB | 72.622 | 72.434 | 0.187 dB | 1 dB | yes |
+| tt | open-loop gain with OUT at 3.0808 V, dB | 68.601 | 69.196 | 0.595 dB | 1 dB | yes |
+| tt | 2 Vpp follower's THD at 10 kHz, dB | -82.371 | -82.307 | 0.0642 dB | 2 dB | yes |
+| fs_hot | open-loop gain with OUT at 0.4577 V, dB | 67.942 | 67.692 | 0.25 dB | 1 dB | yes |
+| fs_hot | open-loop gain with OUT at 0.6962 V, dB | 69.554 | 69.198 | 0.356 dB | 1 dB | yes |
+| fs_hot | open-loop gain with OUT at 0.9346 V, dB | 70.294 | 70.014 | 0.28 dB | 1 dB | yes |
+| fs_hot | open-loop gain with OUT at 1.1731 V, dB | 70.699 | 70.528 | 0.171 dB | 1 dB | yes |
+| fs_hot | open-loop gain with OUT at 1.4115 V, dB | 70.944 | 70.872 | 0.0725 dB | 1 dB | yes |
+| fs_hot | open-loop gain with OUT at 1.8885 V, dB | 71.189 | 71.214 | 0.0252 dB | 1 dB | yes |
+| fs_hot | open-loop gain with OUT at 2.1269 V, dB | 71.221 | 71.217 | 0.00375 dB | 1 dB | yes |
+| fs_hot | open-loop gain with OUT at 2.3654 V, dB | 71.166 | 71.064 | 0.103 dB | 1 dB | yes |
+| fs_hot | open-loop gain with OUT at 2.6038 V, dB | 70.901 | 70.649 | 0.252 dB | 1 dB | yes |
+| fs_hot | open-loop gain with OUT at 2.8423 V, dB | 69.863 | 69.679 | 0.184 dB | 1 dB | yes |
+| fs_hot | 2 Vpp follower's THD at 10 kHz, dB | -83.084 | -74.036 | 9.05 dB | 2 dB | no |
+| ss | open-loop gain with OUT at 0.4577 V, dB | 68.432 | 68.093 | 0.339 dB | 1 dB | yes |
+| ss | open-loop gain with OUT at 0.6962 V, dB | 69.873 | 69.475 | 0.397 dB | 1 dB | yes |
+| ss | open-loop gain with OUT at 0.9346 V, dB | 70.519 | 70.21 | 0.308 dB | 1 dB | yes |
+| ss | open-loop gain with OUT at 1.1731 V, dB | 70.865 | 70.671 | 0.194 dB | 1 dB | yes |
+| ss | open-loop gain with OUT at 1.4115 V, dB | 71.069 | 70.981 | 0.0884 dB | 1 dB | yes |
+| ss | open-loop gain with OUT at 1.8885 V, dB | 71.258 | 71.294 | 0.0364 dB | 1 dB | yes |
+| ss | open-loop gain with OUT at 2.1269 V, dB | 71.267 | 71.296 | 0.0292 dB | 1 dB | yes |
+| ss | open-loop gain with OUT at 2.3654 V, dB | 71.19 | 71.149 | 0.0417 dB | 1 dB | yes |
+| ss | open-loop gain with OUT at 2.6038 V, dB | 70.918 | 70.753 | 0.166 dB | 1 dB | yes |
+| ss | open-loop gain with OUT at 2.8423 V, dB | 69.989 | 69.828 | 0.161 dB | 1 dB | yes |
+| ss | open-loop gain with OUT at 3.0808 V, dB | 65.947 | 66.384 | 0.436 dB | 1 dB | yes |
+| ss | 2 Vpp follower's THD at 10 kHz, dB | -82.08 | -77.19 | 4.89 dB | 2 dB | no |
+
 ## Layout
 
-The layout is 7434 um2. Run: signoff 1.6c, signoff/ota.toml, inputs 484791d0c8abab08, 2026-12-25.
+The layout is 7434 um2. Run: signoff 1.6c, signoff/ota.toml, inputs cb7126dd3cdd51db, 2026-12-26.
 
 ![layout of hp_ota](datasheet/layout.png)

@@ -32,7 +32,7 @@ second review are answered in `docs/review-cases.md`.
 | DR20 | the budget lines do not hold against measured times | the OTA's faults timed again in `bash .ci/run` on a clean clone of commit 78576c7 pinned to 2 cores with no other run on the machine: 80 s of the OTA's 446 s sign-off, 119.7 s for the 300-sample phase margin case, and 39 min 48 s for the whole run ("Layout of hp_ota", planted faults); one rate run at ss_cold takes 27.5 s on one core on the extracted layout, written in the deck's header, and the neuron's whole sign-off with its five faults 632 s in the same 2-core run, within the plan's 15 minutes ("The integrate-and-fire neuron, hp_neuron") | answered |
 | DR21 | the datasheet check compares figures that CI never makes | the figures made outside CI are result files in `docs/results/`, written by the make target that ran them (`make crossings`, `make schematic-figures`, `make mc N=300`), each with a first line naming the command, signoff's version and the digest of the design's inputs (`scripts/design_digest.sh`); `views/datasheet.py` fails on a missing, garbled, stale or wrongly stamped file and names the command that renews it (tests/test_datasheet.py: test_result_missing, test_result_garbled_stamp, test_result_garbled_row, test_result_stale, test_result_other_command); `make test` writes the datasheet again after the sign-off and compares its figures, not its stamps and dates, with `docs/hp_ota_datasheet.md` (`make datasheet-check`, tests/test_datasheet.py: test_compare) | answered |
 | DR22 | the neuron's supply bench measures a railed integrator | `benches/neuron_supply.sp` holds RESET high with no input, so VMEM sits at VREF (0.9993 to 1.0000 V over the corners); on the extracted layout it reads 142.4 to 154.4 uA, 147.6 uA at tt, against 128.5 uA by hand from the OTA's 108.5 uA and the comparator's two 10 uA branches, within the test's 20 % (tests/neuron.test, neuron-supply-hand), the difference being the 0.6 um current sources' output conductance at VREF; the rate bench prints the mean current over the last two periods at 500 nA, 139.2 uA at tt ("The integrate-and-fire neuron, hp_neuron") | answered |
-| DR23 | the Verilog-A model's starved-tail test cannot fail | `tests/model.test` holds the model to the extracted OTA at tt and ss_cold where the tail starves: open-loop GBW 0.2 and 0.4 V above the 10 % tail drop within 10 % (0.7 and 1.8 % off at tt, 1.0 and 2.6 % at ss_cold), the follower's step from 1.5 to 2.6 V within 15 % (13.0 % slow at tt, and 15.8 % at ss_cold, a listed miss), OUT at the step's end and the 2 Vpp follower's top within 50 mV (one miss, 50.8 mV at ss_cold, listed); the deliberate test bug patch `tests/faults/model_no_tail.patch` deletes the tail term, and the patched model misses the starved GBW by 13.8 and 20.8 % at tt and all five starved cases at ss_cold ("Behavioural model of hp_ota") | answered, with two listed misses |
+| DR23 | the Verilog-A model's starved-tail test cannot fail | `tests/model.test` holds the model to the extracted OTA at tt and ss_cold where the tail starves: open-loop GBW 0.2 and 0.4 V above the 10 % tail drop within 10 % (0.7 and 1.8 % off at tt, 1.1 and 2.6 % at ss_cold), the follower's step from 1.5 to 2.6 V within 15 % (12.6 % slow at tt, and 15.5 % at ss_cold, a listed miss), OUT at the step's end and the 2 Vpp follower's top within 50 mV (one miss, 51.2 mV at ss_cold, listed); the deliberate test bug patch `tests/faults/model_no_tail.patch` deletes the tail term, and the patched model misses the starved GBW by 13.8 and 20.8 % at tt and all five starved cases at ss_cold ("Behavioural model of hp_ota") | answered, with two listed misses |
 | DR24 | each firing loses the charge that arrives in its dead time | the weight current is kept to the neuron's own 5 nA to 500 nA with a 4 us spike in the locked `synapse.limits.toml`; the loss is held by the row's unit, whose rate bench drives the neuron through the synapse (DR29) | open: the unit's rate bench (issue 32) |
 | DR25 | the synapse's matching target is looser than the row's match row | the binding row mc_q, sigma over mean of the charge at 50 nA over 30 samples at most 1 %, is in the locked `synapse.limits.toml` | open: the synapse's match bench (issues 30 and 31), and the row's match budget with the row's limits |
 | DR26 | the crosstalk bench cannot be driven through the tile's ports | the row's unit keeps IW as a pin of its own, so the row has sixteen IW pins | open: the tile (issue 32), and the crosstalk bench with the row's limits |
@@ -57,3 +57,4 @@ checks has its case written as a test in `make test`.
 | the model fit's replicas of M5, M7, Cc and Rz were typed into `views/fit_bench.sp`, so the change of Rz left the fitted rz at the former 2.7 kohm | `views/fit.py` copies them from the schematic's device lines; tests/test_fit.py holds the copy to the schematic, fails on a missing, garbled or misnumbered device line, and holds the replicas' Rz segments to `ota/sizes.tcl` (test_replicas_follow_the_committed_sizes) | mended: the fitted rz is 3.51 kohm at tt (`make views` with Rz at 3.41 kohm) |
 | the slew bench's settling of an output that never moves: it measured 1 % settling round OUT's own value at the end of each half period, so a stuck output read near 0 ns | `benches/ota_slew.sp` counts an edge's settling only when OUT's final value lies within 10 mV of the edge's target, the input's level plus the offset read at 49 ns, and with that offset within 50 mV, and otherwise gives the whole half period; tests/ota_slew.test, ota-slew-stuck-output, holds OUT at 1.0 V through 10 ohm in a copy of the schematic and reads 1000 ns on both edges, and ota-slew-offset-bound and ota-slew-band-bound put an offset of 45 and 55 mV, and a final value 9 and 11 mV from the target, on either side of each bound; the settling at tt on the extracted layout reads 89.27 ns before and after the change | mended |
 | the guard-ring check accepted a ring of a flattened block that carried any subcell's body label on its metal1 | `checks/guardring.tcl` holds each ring of a flattened block to the body label of the instance whose other labels lie inside it; tests/guardring.test, guardring-ota-other-body, relabels M6's ring with M10's body in a flattened copy of the OTA and reads `guardring BROKEN` | mended |
+| the behavioural model's open-loop gain fell later than the transistor level's between the peak and the 6 dB edges, several dB apart inside 0.4 to 2.9 V, and the 2 Vpp follower's THD at ss -40 C read about 3 dB in the model's favour; the side-by-side test compared mostly points the fit was fitted to | tests/model.test, model-tt-gain-levels, model-worst1-gain-levels and model-worst2-gain-levels hold the gain at every level of the swing scan inside the window that the fit is not fitted to within 1 dB, and model-tt-thd, model-worst1-thd and model-worst2-thd the THD within 2 dB, at tt and the two corners of greatest difference found by running every card; fitted cases are printed as such; the deliberate test bug patch `tests/faults/model_flat_knee.patch` is caught at all three corners ("Behavioural model of hp_ota") | gain mended: 0.83 dB the most at any corner; THD listed misses at fs_hot (9.05 dB) and ss (4.89 dB) after three attempts |
