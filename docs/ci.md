@@ -58,6 +58,7 @@ the step's.
 | before the repair | 74478c0 | 2, `taskset -c 0,1` | 1850 s | 31 min 12 s |
 | after the repair | 364f9b9 | all 8 | 760 s | 12 min 40 s |
 | after the repair | 364f9b9 | 2, `taskset -c 0,1` | 1515 s | 25 min 15 s |
+| with the model's repair | 2930927 | 2, `taskset -c 0,1` | 1542 s | 25 min 42 s |
 
 Each run was a clean clone with an empty HOME, on 2026-12-26. The runs after the repair had no
 other run on the machine. During the run before the repair, other runs used the machine's other
@@ -65,7 +66,7 @@ six cores, and its clone had the lock's three new limits files copied in, as its
 them. The design review's 2-core run of the same commit took 38 min 25 s, 23 % longer than
 the run here, so a machine that CI runs on may take longer than the times above.
 
-The time table of the 2-core run after the repair, with the Tcl test files left out:
+The time table of the 2-core run of 364f9b9, with the Tcl test files left out:
 
 | step | seconds | processor seconds | exit |
 |---|---|---|---|
@@ -112,8 +113,10 @@ The time table of the 2-core run after the repair, with the Tcl test files left 
 ## Budget
 
 The plan's lines for the later work on 2 cores are the synapse 3 minutes, the row's unit 1.5, the
-row 6 and hp_ota5 7, 17.5 minutes in all. With the 2-core run above, CI would take about 42 min 45 s on
-this machine, within the specification's 60 minutes. The neuron's sign-off took 495.8 s,
+row 6 and hp_ota5 7, 17.5 minutes in all. With the latest 2-core run above, of 2930927, CI would
+take about 43 min 15 s on this machine, within the specification's 60 minutes. The model's repair
+added 27 s to `make test`, most of it the side-by-side test's runs of every card. In the run of
+364f9b9, the neuron's sign-off took 495.8 s,
 within the 15 minutes that the plan gives it. Its faults check is the longest check of the run.
 The cint_open fault runs the rate bench at its 18 corners two at a time, 16 to 37 s each, and
 each pair waits for its slower corner, so the check takes about 5 minutes on 2 cores and on 8
