@@ -61,7 +61,8 @@ the step's.
 | with the model's repair | 2930927 | 2, `taskset -c 0,1` | 1542 s | 25 min 42 s |
 
 Each run was a clean clone with an empty HOME, on 2026-12-26. The runs after the repair had no
-other run on the machine. During the run before the repair, other runs used the machine's other
+other run on the machine, but for a few fits of about a second each on other cores during the run
+of 2930927. During the run before the repair, other runs used the machine's other
 six cores, and its clone had the lock's three new limits files copied in, as its commit predates
 them. The design review's 2-core run of the same commit took 38 min 25 s, 23 % longer than
 the run here, so a machine that CI runs on may take longer than the times above.
