@@ -14,6 +14,8 @@ import tomllib
 import numpy as np
 import matplotlib
 
+import cards
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
@@ -89,12 +91,11 @@ def read_result(path, heading, command, digest):
 
 
 AGREEMENT_HEADING = "corner,case,model,transistor,error,limit,unit,verdict"
-CARD_STAMP = re.compile(r"^\* (make model-fit), signoff (\S+), design ([0-9a-f]{16}), model ([0-9a-f]{16})$")
 
 
-def read_agreement(path, cards):
+def read_agreement(path, card_file):
     """The side-by-side test's cases that the model's fit is not fitted to, and the stamp of the
-    parameter file CARDS they ran with. A missing or garbled file is an error."""
+    parameter file CARD_FILE they ran with. A missing or garbled file is an error."""
     if not os.path.isfile(path):
         raise DatasheetError(f"no {path}: run the Tcl tests (make unit), whose tests/model.test writes it")
     with open(path) as fh:
@@ -111,12 +112,12 @@ def read_agreement(path, cards):
         rows.append(fields)
     if not rows:
         raise DatasheetError(f"{path}: no cases")
-    if not os.path.isfile(cards):
-        raise DatasheetError(f"no parameter file {cards}")
-    with open(cards) as fh:
-        match = CARD_STAMP.match(fh.readline().strip())
+    if not os.path.isfile(card_file):
+        raise DatasheetError(f"no parameter file {card_file}")
+    with open(card_file) as fh:
+        match = cards.STAMP.match(fh.readline().strip())
     if not match:
-        raise DatasheetError(f"{cards}: garbled first line: run make model-fit")
+        raise DatasheetError(f"{card_file}: garbled first line: run make model-fit")
     return rows, match.groups()
 
 
