@@ -171,8 +171,8 @@ proc model_levels {transistor model low high fitted} {
     foreach v $tlevels g $tgains {
         if {$v <= $low || $v >= $high} continue
         set found -1
-        foreach mv $mlevels i [lsearch -all $mlevels *] {
-            if {abs($mv - $v) < 1e-6} { set found $i; break }
+        for {set i 0} {$i < [llength $mlevels]} {incr i} {
+            if {abs([lindex $mlevels $i] - $v) < 1e-6} { set found $i; break }
         }
         if {$found < 0} { error "the model's scan has no level $v V" }
         set isfit 0
@@ -193,6 +193,23 @@ proc model_held_error {rows} {
         if {!$isfit} { set worst [expr {max($worst, abs($m - $t))}] }
     }
     return $worst
+}
+
+# The levels of ROWS that the fit is not fitted to and whose gain lies more than LIMIT dB off
+proc model_off_levels {rows limit} {
+    set off {}
+    foreach row $rows {
+        lassign $row v m t isfit
+        if {!$isfit && abs($m - $t) > $limit} { lappend off [format %.4f $v] }
+    }
+    return $off
+}
+
+# A corner's score: the larger of its greatest gain error at the levels not fitted and its THD
+# error, each over its own limit
+proc model_score {rows thd gainlimit thdlimit} {
+    lassign $thd m t
+    return [expr {max([model_held_error $rows] / $gainlimit, abs($m - $t) / $thdlimit)}]
 }
 
 # The COUNT corners of greatest score in SCORES (corner and score pairs), SKIP left out, the
@@ -271,11 +288,9 @@ foreach corner $modelcorners {
     dict set modelswing $corner $rows
     set thd [list [dict get $runs "thd $corner" thd_db] [dict get [signed::figures ota thd $corner thd_db] thd_db]]
     dict set modelthd $corner $thd
-    set gainerror [model_held_error $rows]
-    set thderror [expr {abs([lindex $thd 0] - [lindex $thd 1])}]
-    dict set modelscores $corner [expr {max($gainerror / $modelgaintol, $thderror / $modelthdtol)}]
+    dict set modelscores $corner [model_score $rows $thd $modelgaintol $modelthdtol]
     puts [format "model: %-14s gain %.2f dB off at most at the levels not fitted, THD model %.2f dB, transistor level %.2f dB" \
-              $corner $gainerror {*}$thd]
+              $corner [model_held_error $rows] {*}$thd]
 }
 lassign [model_worst $modelscores 2 tt] modelworst1 modelworst2
 puts "model: the two corners where the model differs most: $modelworst1 and $modelworst2"
@@ -283,15 +298,15 @@ puts "model: the two corners where the model differs most: $modelworst1 and $mod
 # the cases at tt and at those two corners
 foreach {name corner} [list tt tt worst1 $modelworst1 worst2 $modelworst2] {
     test model-$name-gain-levels "the model's open-loop gain at every level of the swing scan inside the window at $corner, within $modelgaintol dB where not fitted" -body {
-        set off {}
-        foreach row [dict get $modelswing $corner] {
+        set rows [dict get $modelswing $corner]
+        set off [model_off_levels $rows $modelgaintol]
+        foreach row $rows {
             lassign $row v m t isfit
-            set verdict [expr {abs($m - $t) <= $modelgaintol ? "ok" : "off"}]
+            set verdict [expr {[format %.4f $v] in $off ? "off" : "ok"}]
             puts [format "model: %-14s gain at %.4f V: model %.3f dB, transistor level %.3f dB, error %.3f dB %s" \
                       $corner $v $m $t [expr {$m - $t}] [expr {$isfit ? "fitted" : $verdict}]]
             if {!$isfit} {
                 model_record $corner [format "gain_db at %.4f V" $v] $m $t [expr {abs($m - $t)}] $modelgaintol dB $verdict
-                if {$verdict eq "off"} { lappend off [format %.4f $v] }
             }
         }
         set off
@@ -315,6 +330,13 @@ test model-worst-pick-short "too few corners fail" -body {
 test model-levels-missing "a transistor-level scan point that the model's scan lacks fails" -body {
     model_levels {{0.5 1.0 1.5} {70 72 71}} {{0.5 1.5} {70 71}} 0.3 2.0 {}
 } -returnCodes error -result {the model's scan has no level 1.0 V}
+test model-off-levels-limit "a level 0.999 dB off is within 1 dB and one 1.001 dB off, either way, is not" -body {
+    model_off_levels {{0.5 70.999 70 0} {1.0 72.001 73 0} {1.5 72.001 71 0} {2.0 69.999 71 0} {2.5 60 70 1}} 1.0
+} -result {1.5000 2.0000}
+test model-score-both-orders "the score is the larger share of its limit, gain or THD, whichever is larger" -body {
+    set rows {{0.5 71.5 70 0} {1.0 72 72 1}}
+    list [model_score $rows {-80 -81} 1.0 2.0] [model_score $rows {-80 -84} 1.0 2.0]
+} -result {1.5 2.0}
 test model-levels-fitted "levels within 1 mV of a fitted one count as fitted, and only the others set the error" -body {
     set rows [model_levels {{0.1 0.5 1.0 1.5} {60 70 72 71}} {{0.1 0.5 1.0 1.5} {61 73 72.5 71.2}} 0.3 2.0 {0.5004}]
     list $rows [model_held_error $rows]
@@ -379,8 +401,9 @@ test model-flat-knee "the model with the former tanh knees misses the gain again
     set caught
 } -result [lmap c [lsort -unique [list tt $modelworst1 $modelworst2]] { list $c 1 }]
 
-# the agreement for the datasheet
+# the agreement for the datasheet, under the first line of the cards it ran with
 set fh [open [file join $modeldir agreement.csv] w]
+puts $fh "# cards: [lindex [split $cards \n] 0]"
 puts $fh "corner,case,model,transistor,error,limit,unit,verdict"
 foreach row $modelagreement { puts $fh [join $row ,] }
 close $fh

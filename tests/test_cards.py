@@ -109,11 +109,21 @@ def test_card_of_no_corner(tmp_path):
 
 def test_limit_corners(tmp_path):
     path = tmp_path / "limits.toml"
-    path.write_text('[[corner]]\nname = "tt"\n')
-    assert cards.limit_corners(str(path)) == ["tt"]
-    path.write_text("kind = 1\n")
+    path.write_text('[[corner]]\nname = "tt"\n[[corner]]\nname = "ss_cold"\n')
+    assert cards.limit_corners(str(path)) == ["tt", "ss_cold"]
+
+
+@pytest.mark.parametrize("text", ["", "kind = 1\n", '[[corner]]\nprocess = "tt"\n', "[[corner]\n"])
+def test_limit_corners_garbled(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
     with pytest.raises(cards.CardError, match="no corners"):
         cards.limit_corners(str(path))
+
+
+def test_limit_corners_missing(tmp_path):
+    with pytest.raises(cards.CardError, match="no corners"):
+        cards.limit_corners(str(tmp_path / "none.toml"))
 
 
 def test_card_short_of_a_parameter(tmp_path):

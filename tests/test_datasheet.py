@@ -145,8 +145,9 @@ def test_compare_stamp_inside_a_line(tmp_path):
 
 
 # the behavioural model's agreement
-AGREEMENT = datasheet.AGREEMENT_HEADING + "\ntt,thd_db,-82.371,-82.307,0.0642,2,dB,ok\nss,gain_db at 0.4577 V,68.432,68.093,0.339,1,dB,ok\n"
 CARDS = "* make model-fit, signoff 1.6c, design 0123456789abcdef, model fedcba9876543210\n"
+AGREEMENT = ("# cards: " + CARDS + datasheet.AGREEMENT_HEADING
+             + "\ntt,thd_db,-82.371,-82.307,0.0642,2,dB,ok\nss,gain_db at 0.4577 V,68.432,68.093,0.339,1,dB,ok\n")
 
 
 def agreement(tmp_path, text=AGREEMENT, cards=CARDS):
@@ -170,14 +171,21 @@ def test_agreement_missing(tmp_path):
 
 
 @pytest.mark.parametrize("text", [
-    "corner,case,model\n",
-    datasheet.AGREEMENT_HEADING + "\ntt,thd_db,-82.371,-82.307,0.0642,2,dB,maybe\n",
-    datasheet.AGREEMENT_HEADING + "\ntt,thd_db,low,-82.307,0.0642,2,dB,ok\n",
-    datasheet.AGREEMENT_HEADING + "\n",
+    "# cards: " + CARDS + "corner,case,model\n",
+    datasheet.AGREEMENT_HEADING + "\ntt,thd_db,-82.371,-82.307,0.0642,2,dB,ok\n",
+    "# cards: " + CARDS + datasheet.AGREEMENT_HEADING + "\ntt,thd_db,-82.371,-82.307,0.0642,2,dB,maybe\n",
+    "# cards: " + CARDS + datasheet.AGREEMENT_HEADING + "\ntt,thd_db,low,-82.307,0.0642,2,dB,ok\n",
+    "# cards: " + CARDS + datasheet.AGREEMENT_HEADING + "\n",
 ])
 def test_agreement_garbled(tmp_path, text):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_agreement(*agreement(tmp_path, text=text))
+
+
+def test_agreement_stale(tmp_path):
+    other = CARDS.replace("fedcba9876543210", "1111111111111111")
+    with pytest.raises(datasheet.DatasheetError, match="stale.*run make unit"):
+        datasheet.read_agreement(*agreement(tmp_path, cards=other))
 
 
 def test_agreement_garbled_card_stamp(tmp_path):

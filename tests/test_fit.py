@@ -242,26 +242,7 @@ def test_models_file_sets():
         assert params["alpha"] > 0 and params["cc"] > 0 and params["nlow"] > 0 and params["nhigh"] > 0, name
 
 
-# the corners and the swing scan
-def test_limit_corners(tmp_path):
-    path = tmp_path / "limits.toml"
-    path.write_text('[[corner]]\nname = "tt"\n[[corner]]\nname = "ss_cold"\n')
-    assert fit.limit_corners(str(path)) == ["tt", "ss_cold"]
-
-
-@pytest.mark.parametrize("text", ["", '[[corner]]\nprocess = "tt"\n', "[[corner]\n"])
-def test_limit_corners_garbled(tmp_path, text):
-    path = tmp_path / "limits.toml"
-    path.write_text(text)
-    with pytest.raises(fit.FitError):
-        fit.limit_corners(str(path))
-
-
-def test_limit_corners_missing(tmp_path):
-    with pytest.raises(fit.FitError, match="no limits file"):
-        fit.limit_corners(str(tmp_path / "none.toml"))
-
-
+# the swing scan
 def scan(tmp_path, rows):
     path = tmp_path / "swing.txt"
     path.write_text("".join(f" {v:.10e}  {g:.10e} \n" for v, g in rows))

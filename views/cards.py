@@ -52,14 +52,14 @@ def model_parameters(va_path):
 
 
 def limit_corners(path):
-    """The corner names of the OTA's limits, in their order."""
+    """The corner names of a limits file, in its order."""
     try:
         with open(path, "rb") as fh:
-            names = [c["name"] for c in tomllib.load(fh)["corner"]]
-    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError):
+            names = [c.get("name") for c in tomllib.load(fh).get("corner", [])]
+    except (OSError, AttributeError, tomllib.TOMLDecodeError):
         raise CardError(f"no corners in {path}") from None
-    if not names:
-        raise CardError(f"no corners in {path}")
+    if not names or not all(isinstance(n, str) and re.fullmatch(r"\w+", n) for n in names):
+        raise CardError(f"no corners in {path}, or a corner without a name")
     return names
 
 

@@ -95,15 +95,25 @@ AGREEMENT_HEADING = "corner,case,model,transistor,error,limit,unit,verdict"
 
 def read_agreement(path, card_file):
     """The side-by-side test's cases that the model's fit is not fitted to, and the stamp of the
-    parameter file CARD_FILE they ran with. A missing or garbled file is an error."""
+    parameter file CARD_FILE, which must be the one they ran with. A missing, garbled or stale
+    file is an error."""
     if not os.path.isfile(path):
         raise DatasheetError(f"no {path}: run the Tcl tests (make unit), whose tests/model.test writes it")
+    if not os.path.isfile(card_file):
+        raise DatasheetError(f"no parameter file {card_file}")
+    with open(card_file) as fh:
+        first = fh.readline().strip()
+    match = cards.STAMP.match(first)
+    if not match:
+        raise DatasheetError(f"{card_file}: garbled first line: run make model-fit")
     with open(path) as fh:
         lines = fh.read().strip("\n").splitlines()
-    if not lines or lines[0] != AGREEMENT_HEADING:
-        raise DatasheetError(f"{path}: garbled, no heading '{AGREEMENT_HEADING}'")
+    if len(lines) < 2 or not lines[0].startswith("# cards: ") or lines[1] != AGREEMENT_HEADING:
+        raise DatasheetError(f"{path}: garbled, no cards line or no heading '{AGREEMENT_HEADING}'")
+    if lines[0] != f"# cards: {first}":
+        raise DatasheetError(f"{path}: stale, written with other cards than {card_file}: run make unit")
     rows = []
-    for n, line in enumerate(lines[1:], 2):
+    for n, line in enumerate(lines[2:], 3):
         fields = line.split(",")
         if len(fields) != 8 or fields[7] not in ("ok", "off"):
             raise DatasheetError(f"{path}:{n}: garbled line '{line}'")
@@ -112,12 +122,6 @@ def read_agreement(path, card_file):
         rows.append(fields)
     if not rows:
         raise DatasheetError(f"{path}: no cases")
-    if not os.path.isfile(card_file):
-        raise DatasheetError(f"no parameter file {card_file}")
-    with open(card_file) as fh:
-        match = cards.STAMP.match(fh.readline().strip())
-    if not match:
-        raise DatasheetError(f"{card_file}: garbled first line: run make model-fit")
     return rows, match.groups()
 
 

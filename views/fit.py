@@ -8,10 +8,11 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 
 import numpy as np
 from scipy import optimize
+
+from cards import CardError, limit_corners
 
 CONFIG = "signoff/ota.toml"
 LIMITS = "signoff/ota.limits.toml"
@@ -20,7 +21,6 @@ REPLICAS = "build/views/fit_replicas.spice"
 FIT_CONFIG = "views/fit.toml"
 MODEL_CONFIG = "views/model.toml"
 BENCHES = ["ac", "loop", "slew", "swing", "supply", "offset", "noise", "icmr"]
-TYPICAL = "tt"
 IREF = 10e-6
 VREF = 1.0
 CL = 2e-12
@@ -30,8 +30,8 @@ CL = 2e-12
 C1 = 0.15e-12
 CO = 0.2e-12
 
-# ac runs at input levels this far from the 10 % tail drop, for the exponent of gm1; they stay
-# clear of the levels that the side-by-side test holds
+# ac runs at input levels this far from the 10 % tail drop, for the exponents of gm1 and of
+# the first stage's gain; they stay clear of the levels that the side-by-side test holds
 EXPONENT_OFFSETS = [-0.3, -0.2, 0.6, 0.7]
 VDD = 3.3
 
@@ -144,21 +144,6 @@ def read_values_csv(path, row):
     if not out:
         raise FitError(f"{path}: no {row} rows")
     return out
-
-
-def limit_corners(path):
-    """The corner names of a limits file, in its order."""
-    if not os.path.isfile(path):
-        raise FitError(f"no limits file {path}")
-    with open(path, "rb") as fh:
-        try:
-            data = tomllib.load(fh)
-        except tomllib.TOMLDecodeError as err:
-            raise FitError(f"{path}: {err}") from None
-    names = [c.get("name") for c in data.get("corner", [])]
-    if not names or not all(isinstance(n, str) and re.fullmatch(r"\w+", n) for n in names):
-        raise FitError(f"{path}: no corners, or a corner without a name")
-    return names
 
 
 def read_swing(path):
@@ -597,7 +582,7 @@ def main(argv):
             fh.write(f"* {args.stamp}\n* hp_ota model parameters, fitted by views/fit.py\n\n")
             fh.write("\n".join(cards) + "\n")
         print(f"fit: wrote {args.out}")
-    except FitError as err:
+    except (FitError, CardError) as err:
         print(f"fit: {err}", file=sys.stderr)
         return 1
     return 0

@@ -155,7 +155,7 @@ that the side-by-side test holds: the starved cases at tt and at the corner of t
 input range, and the open-loop gain at each output level inside the 6 dB window and the 2 Vpp
 follower's THD at 10 kHz at tt and at the two corners where the model differs most. 4 of
 47 cases lie outside their limit.
-Run: tests/model.test in make test, cards of `make model-fit`, signoff 1.6c, design e4a66d842c1ee55d, model 9fc38d45efc1471a.
+Run: tests/model.test in make test, cards of `make model-fit`, signoff 1.6c, design e4a66d842c1ee55d, model 6034750ccd25a557.
 
 | corner | case | model | extracted OTA | error | limit | within |
 |---|---|---|---|---|---|---|
