@@ -117,10 +117,9 @@ The plan's lines for the later work on 2 cores are the synapse 3 minutes, the ro
 row 6 and hp_ota5 7, 17.5 minutes in all. With the latest 2-core run above, of 2930927, CI would
 take about 43 min 15 s on this machine, within the specification's 60 minutes. The model's repair
 added 27 s to `make test`, most of it the side-by-side test's runs of every card. In the run of
-364f9b9, the neuron's sign-off took 495.8 s,
-within the 15 minutes that the plan gives it. Its faults check is the longest check of the run.
-The cint_open fault runs the rate bench at its 18 corners two at a time, 16 to 37 s each, and
-each pair waits for its slower corner, so the check takes about 5 minutes on 2 cores and on 8
-alike (313.8 s on 8 cores). The per-bench
+364f9b9, the neuron's sign-off took 495.8 s on 2 cores, within the 15 minutes that the plan
+gives it. Its faults check is the longest check of the run, 324.7 s on 2 cores and 313.8 s on 8.
+The run folders of the 8-core run show why: the cint_open fault runs the rate bench at its 18
+corners two at a time, 16 to 37 s each, and each pair waits for its slower corner. The per-bench
 lines of the plan (a bench run 48 times within 6 s on one core, one run 18 times within 10 s)
 were timed in "Benches of the OTA" and were not run again here.
