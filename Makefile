@@ -131,7 +131,7 @@ datasheet:
 datasheet-check:
 	$(PYTHON) views/datasheet.py --out build/datasheet --check docs/hp_ota_datasheet.md
 
-$(NEURON_NET): neuron/sizes.tcl neuron/schematic.tcl ota/schematic.tcl $(OTA_NET)
+$(NEURON_NET): neuron/sizes.tcl neuron/schematic.tcl common/devices.tcl $(OTA_NET)
 	$(TCLSH) neuron/schematic.tcl neuron/sizes.tcl $(OTA_NET) $@
 
 # The neuron's reset controller for d_cosim, and a copy with no power-up pulse. vlnggen writes
@@ -156,7 +156,7 @@ build/controller/controller_nopor.so: neuron/controller.v
 	mv build/controller/nopor/controller.so $@; \
 	echo "built $@ in $$(( $$(date +%s) - start )) s"
 
-$(OTA_NET): ota/sizes.tcl ota/schematic.tcl
+$(OTA_NET): ota/sizes.tcl ota/schematic.tcl common/devices.tcl
 	$(TCLSH) ota/schematic.tcl ota/sizes.tcl $@
 
 $(STAMP): $(LIB) cells/prims.tcl scripts/build_cells.tcl

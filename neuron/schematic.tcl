@@ -1,6 +1,6 @@
 # Neuron schematic from the sizes
 
-source [file join [file dirname [info script]] .. ota schematic.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] common devices.tcl]
 
 namespace eval neuron {
     variable devices {cint switch_n switch_p resetb_n resetb_p bias_p bias_n tail pair load stage_p stage_n
@@ -11,7 +11,7 @@ namespace eval neuron {
 # The device line of sizes entry KIND, named X followed by NAME
 proc neuron::dev {name kind d g s b} {
     variable sizes
-    return [schematic::mos $name $d $g $s $b [dict get $sizes $kind]]
+    return [devices::mos $name $d $g $s $b [dict get $sizes $kind]]
 }
 
 # The .subckt hp_ota block of the OTA's schematic, which the neuron places whole
@@ -35,7 +35,7 @@ proc neuron::netlist {sizes ota} {
     lappend l "X1 VDD VSS VREF SYN VMEM IBIAS hp_ota"
     set c [dict get $sizes cint]
     set units [expr {[dict get $c rows] * [dict get $c cols]}]
-    lappend l "XCINT VMEM SYN sky130_fd_pr__cap_mim_m3_1 w=[dict get $c w] l=[dict get $c l] mult=$units m=$units"
+    lappend l [devices::mim CINT VMEM SYN [dict get $c w] [dict get $c l] $units]
 
     # reset switch and its inverter
     lappend l [dev SN switch_n VMEM RESET SYN VSS]

@@ -209,7 +209,7 @@ proc crossings::run {outdir results_path stamp jobs} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "crossings.tcl"} {
-    source [file join [file dirname [info script]] limits.tcl]
+    source [file join [file dirname [info script]] .. common limits.tcl]
     if {[llength $argv] != 4} {
         puts stderr "usage: tclsh ota/crossings.tcl OUTDIR RESULTS STAMP JOBS"
         exit 2

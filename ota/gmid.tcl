@@ -1,30 +1,6 @@
-# gmid: gm/Id tables of the kit's 3.3 V transistors, made by ngspice at one corner, and the
-# look-up that sizing reads them with.
-#
-# tables: sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5, w = 10 um, l = 0.5, 1,
-# 2 and 4 um, |VDS| = 1.65 V (mid-supply), body on source, |VGS| swept 0.2 to 2.5 V by 0.01 V
-# (231 points). All eight devices sit in one deck on one gate sweep (the PMOS gate is the
-# negated sweep), in the run folder DIR/run. Figures are the model's own: id, gm, gds and vdsat
-# of the BSIM4 instance inside the kit's subckt, @m.xNAME.msky130_fd_pr__..._g5v0d10v5[...].
-# One CSV a type and length, DIR/TYPE_lL.csv (L with p for the point: nfet_l0p5.csv), with
-# the columns
-#   vgs       |VGS|                V
-#   id_per_w  |Id| / W             A/um
-#   gm_id     gm / |Id|            1/V
-#   vdsat     |vdsat| of the model V
-#   gds_id    gds / |Id|           1/V
-# after # lines that give the device, the bias, the corner and the run.
-#
-# lookup: the row at a given gm/Id (or |VGS| or Id/W), interpolated, searched by bisection
-# over the table's monotone stretch that ends at strong inversion. A value outside it is an
-# error, never an end row.
-#
-# As a script: tclsh ota/gmid.tcl OUTDIR LIMITS CORNER... writes OUTDIR/CORNER/ for each named
-# corner of the limits file (make gmid).
-#
-# Plain Tcl: runs in tclsh and in Magic's interpreter.
+# gm/Id tables and their look-up
 
-source [file join [file dirname [file normalize [info script]]] spice.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] common spice.tcl]
 
 namespace eval gmid {
     variable models {nfet sky130_fd_pr__nfet_g5v0d10v5 pfet sky130_fd_pr__pfet_g5v0d10v5}
@@ -49,7 +25,15 @@ proc gmid::probe {tag model param} {
 }
 
 # Run the tables at the corner that HEADER (corners::header) sets up; write them into DIR and
-# return their paths, nfet l = 0.5 .. 4 then pfet.
+# return their paths, nfet l = 0.5 .. 4 then pfet. All eight devices sit in one deck on one gate
+# sweep, in the run folder DIR/run, and the figures are the BSIM4 instance's own inside the
+# kit's subckt. One CSV a type and length, DIR/TYPE_lL.csv, holds the columns
+#   vgs       |VGS|                V
+#   id_per_w  |Id| / W             A/um
+#   gm_id     gm / |Id|            1/V
+#   vdsat     |vdsat| of the model V
+#   gds_id    gds / |Id|           1/V
+# after # lines that give the device, the bias, the corner and the run.
 proc gmid::tables {dir header} {
     variable models
     variable width
@@ -220,7 +204,7 @@ proc gmid::lookup {path value {column gm_id}} {
 proc gmid::main {argv} {
     if {[llength $argv] < 3} { error "usage: tclsh ota/gmid.tcl OUTDIR LIMITS CORNER..." }
     set argv [lassign $argv outdir limits]
-    uplevel #0 [list source [file join [file dirname [file normalize [info script]]] corners.tcl]]
+    uplevel #0 [list source [file join [file dirname [file dirname [file normalize [info script]]]] common corners.tcl]]
     set all [corners::read $limits]
     foreach name $argv {
         set i [lsearch -exact -index 1 $all $name]

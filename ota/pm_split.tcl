@@ -1,10 +1,6 @@
 # Phase margin's mismatch by device group
 
-# The kit divides each device's mismatch term by sqrt(l w mult). A copy of the schematic gives
-# every device outside one group mult=1e9 with its m unchanged, so that only the group's
-# mismatch is drawn, and the loop bench runs over the same fixed-seed samples on each copy.
-
-source [file join [file dirname [info script]] limits.tcl]
+source [file join [file dirname [info script]] .. common limits.tcl]
 
 namespace eval split {
     variable groups {
@@ -23,7 +19,9 @@ namespace eval split {
     }
 }
 
-# The schematic TEXT with mult=1e9 on every device line not in KEEP (device names of the sizes)
+# The schematic TEXT with mult=1e9 on every device line not in KEEP (device names of the sizes),
+# m unchanged. The kit divides each device's mismatch term by sqrt(l w mult), so only the
+# group's mismatch is drawn, and the loop bench runs over the same fixed-seed samples on each copy.
 proc split::copy {text keep} {
     set out {}
     foreach line [split $text \n] {

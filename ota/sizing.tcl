@@ -4,7 +4,10 @@ namespace eval sizing {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
 }
-foreach f {corners spice gmid kit targets relations schematic limits} {
+foreach f {corners spice kit limits} {
+    source [file join $sizing::root common $f.tcl]
+}
+foreach f {gmid targets relations schematic} {
     source [file join $sizing::here $f.tcl]
 }
 

@@ -9,8 +9,9 @@ cd "$(dirname "$0")/.."
 # model's own sources instead, which its fitted parameters follow besides the design.
 case "${1:-design}" in
     design)
-        files=(hyaprim/*.tcl ota/sizes.tcl ota/schematic.tcl ota/layout.tcl scripts/build_layout.tcl
-               benches/ota_*.sp benches/servo.sp benches/window.ctl benches/ota.toml signoff/ota.limits.toml) ;;
+        files=(hyaprim/*.tcl ota/sizes.tcl ota/schematic.tcl common/devices.tcl ota/layout.tcl
+               scripts/build_layout.tcl benches/ota_*.sp benches/servo.sp benches/window.ctl benches/ota.toml
+               signoff/ota.limits.toml) ;;
     model)
         files=(views/hp_ota.va views/fit.py views/fit_bench.sp views/step_bench.sp views/follower_bench.sp
                views/fit.toml views/model.toml) ;;

@@ -1,6 +1,6 @@
 # Neuron reset controller timing
 
-source [file join $::hp_root ota spice.tcl]
+source [file join $::hp_root common spice.tcl]
 set ctl_source [file join $::hp_root neuron controller.v]
 set ctl_dir [file join $::hp_root build tests controller]
 file delete -force $ctl_dir

@@ -1,23 +1,7 @@
-# ota/corners.tcl: the corners of the locked limits file and the kit's model setup for each.
-#
-# 1. read: signoff/ota.limits.toml gives its 18 corners, tt first, the three rc corners as
-#    written; each way a [[corner]] block can be wrong is refused with the file and line:
-#    missing file, garbled line, garbled value, string for number, unknown key, key given
-#    twice, missing name/process/temp/vdd, a process not of the kit (nokit), res or cap not
-#    low/high, res without cap and cap without res, a name given twice, no corner at all.
-#    Other tables are skipped whole, comments are read as comments.
-# 2. header: a nominal corner is the kit's .lib line; ss_hot_rclow is written out line for
-#    line; tt with res and cap low equals the kit's own ll section; a nokit process and an
-#    unpaired res/cap are refused.
-# 3. ngspice, one MiM unit (cap_mim_m3_1 w=6 l=6) and one res_high_po_1p41 l=10 at tt, ss_hot,
-#    ss_hot_rclow and ss_hot_rchigh: the rclow run reads C and R below both the tt run and the
-#    ss_hot run (same transistors, same temperature), rchigh above ss_hot; the transistor
-#    current at the crossed corners equals ss_hot's; C of each run equals the hand figure
-#    camimc w l + cpmimc 2 (w + l) from the rescap file the header includes, within 2 %.
-#    The include form of tt gives the same figures as its .lib line.
+# Corners of the limits files and their models
 
-source [file join $::hp_root ota corners.tcl]
-source [file join $::hp_root ota spice.tcl]
+source [file join $::hp_root common corners.tcl]
+source [file join $::hp_root common spice.tcl]
 set cn_dir [file join $::hp_root build tests corners]
 file delete -force $cn_dir
 file mkdir $cn_dir

@@ -1,6 +1,6 @@
 # Crossings study: reading, judging and the table
 
-source [file join $::hp_root ota limits.tcl]
+source [file join $::hp_root common limits.tcl]
 source [file join $::hp_root ota crossings.tcl]
 set crossdir [file join $::hp_root build tests crossings]
 file delete -force $crossdir

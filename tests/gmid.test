@@ -1,20 +1,7 @@
-# ota/gmid.tcl: gm/Id tables of the 3.3 V nfet and pfet at tt, ss and ff, and their look-up.
-#
-# 1. The probe: @m.xN1.msky130_fd_pr__nfet_g5v0d10v5[id] (and the pfet's) reads the current of
-#    the drain source of XN1 (one op run, tt, include form).
-# 2. The tables at tt: eight files of 231 rows; gm/Id falls strictly with |VGS| from 0.1 uA/um
-#    (weak inversion) to the strong end; the largest gm/Id is below q/kT = 38.7 /V at 27 C (the
-#    bound n = 1, which no model passes) and the weak end is above 10 /V; the gm/Id column is
-#    the slope of ln Id read from the Id column (central difference, within 3 %); at
-#    |VGS| = VT + 0.4 V, gm/Id is within 25 % of the square law's 2 / 0.4 V, VT being where the
-#    tangent of sqrt(Id) at its steepest meets zero (a factor of 2 or a wrong column is 50 %
-#    off or more).
-# 3. Corners: at 1 uA/um, ss needs a larger |VGS| than ff, each type and length.
-# 4. lookup: a row's own gm/Id gives that row; between two rows it interpolates; outside the
-#    monotone stretch it fails; a missing file and each kind of garbled file fail.
+# gm/Id tables and their look-up
 
-source [file join $::hp_root ota corners.tcl]
-source [file join $::hp_root ota spice.tcl]
+source [file join $::hp_root common corners.tcl]
+source [file join $::hp_root common spice.tcl]
 source [file join $::hp_root ota gmid.tcl]
 set gm_dir [file join $::hp_root build tests gmid]
 file delete -force $gm_dir
@@ -117,6 +104,7 @@ proc gm_vt {rows} {
     return [expr {[lindex $rows $k 0] - sqrt([lindex $rows $k 1]) / $best}]
 }
 
+# 25 % is loose for the square law, yet a factor of 2 or a wrong column is 50 % off or more.
 test gmid-square-law "at tt: at |VGS| = VT + 0.4 V, gm/Id is within 25 % of 2 / 0.4 V, every table" -body {
     set bad {}
     set notes {}

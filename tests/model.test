@@ -240,7 +240,7 @@ set modelfitted {}
 foreach {- corner list} [regexp -all -inline -line {^\* (\w+)(?:, least icmr_high)?: [^\n]*\n\* gain against the output level fitted at ([0-9., ]+) V$} $cards] {
     dict set modelfitted $corner [split [string map {" " ""} $list] ,]
 }
-source [file join $::hp_root ota corners.tcl]
+source [file join $::hp_root common corners.tcl]
 set modelcorners [lmap c [corners::read [file join $::hp_root signoff ota.limits.toml]] { dict get $c name }]
 test model-cards-every-corner "a card for every corner of the OTA's limits, each naming the levels it is fitted at" -body {
     set named [lmap {- c} [regexp -all -inline -line {^\.model hp_ota_(\w+) hp_ota$} $cards] { set c }]

@@ -91,7 +91,7 @@ set cunits [expr {[dict get $cint rows] * [dict get $cint cols]}]
 set cdeck "* Cint alone\n.lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt\n"
 append cdeck "Vc top 0 DC 0 AC 1\nXc top 0 sky130_fd_pr__cap_mim_m3_1 w=[dict get $cint w] l=[dict get $cint l] mult=$cunits m=$cunits\n"
 append cdeck ".control\nac lin 1 1e6 1e6\nlet c = mag(i(vc))/(2*pi*1e6)\necho \"cint = \$&c\"\n.endc\n.end\n"
-source [file join $::hp_root ota spice.tcl]
+source [file join $::hp_root common spice.tcl]
 set cvalue [spice::figure [spice::figures [spice::run [file join $neurondir cint] cint $cdeck]] cint]
 puts "neuron: Cint [format %.4g [expr {$cvalue * 1e12}]] pF"
 

@@ -1,8 +1,9 @@
 # OTA benches against second simulations and hand values
 
-source [file join $::hp_root ota spice.tcl]
-source [file join $::hp_root ota corners.tcl]
-source [file join $::hp_root ota kit.tcl]
+source [file join $::hp_root common spice.tcl]
+source [file join $::hp_root common corners.tcl]
+source [file join $::hp_root common kit.tcl]
+source [file join $::hp_root common devices.tcl]
 source [file join $::hp_root ota schematic.tcl]
 
 set otadir [file join $::hp_root build tests ota]
@@ -246,7 +247,7 @@ test ota-pair-has-cell "a signed-off pair cell has the OTA's input devices, and 
     list [expr {$paircell ne ""}] [expr {[dict get $otasizes M1] eq [dict get $otasizes M2]}]
 } -result {1 1}
 set pairsize [dict get $otasizes M1]
-set pair_mult [list [schematic::mos A DA GA TAIL B $pairsize] [schematic::mos B DB GB TAIL B $pairsize]]
+set pair_mult [list [devices::mos A DA GA TAIL B $pairsize] [devices::mos B DB GB TAIL B $pairsize]]
 set pair_m_only [lmap line $pair_mult { regsub { mult=\d+} $line {} }]
 set sigma_extracted [ota_pair_sigma extracted {}]
 set sigma_mult [ota_pair_sigma mult $pair_mult --schematic]

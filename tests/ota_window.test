@@ -1,6 +1,6 @@
 # Gain window search on known curves
 
-source [file join $::hp_root ota spice.tcl]
+source [file join $::hp_root common spice.tcl]
 set windowdir [file join $::hp_root build tests window]
 file delete -force $windowdir
 

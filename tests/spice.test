@@ -1,17 +1,6 @@
-# ota/spice.tcl: one ngspice run a folder, its error lines, and the figures it prints.
-#
-# 1. A divider (1 k over 3 k from 4 V, op, echo) reads 3 V at its tap; the run folder holds the
-#    deck, its log (the output, whole) and the .spiceinit of one thread.
-# 2. Errors: an unknown subckt (ngspice exits 1), a failed meas (ngspice exits 0, prints an
-#    Error line), a dropped element line (exit 0, a warning that it was ignored): each fails
-#    naming the deck and quoting ngspice's line. A missing ngspice fails.
-# 3. Figures: meas lines as ngspice prints them (padded, with targ= trig= and at=) are read;
-#    ngspice's memory report is not a figure; a missing figure, a figure with no value, a
-#    non-numeric value, two values and a name printed twice each fail.
-# 4. Two runs in two folders do not see each other's files; a second deck in a used folder is
-#    refused; the caller's working folder is kept.
+# ngspice runs and their figures
 
-source [file join $::hp_root ota spice.tcl]
+source [file join $::hp_root common spice.tcl]
 set sp_dir [file join $::hp_root build tests spice]
 file delete -force $sp_dir
 file mkdir $sp_dir

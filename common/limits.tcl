@@ -1,11 +1,9 @@
-# limits: the binding rows of the specification's locked limits file (signoff/ota.limits.toml),
-# read so that sizing holds each figure to the specification's own limit: a dict row name ->
-# {figure FIG min X max Y ...}. Only [[spec]] blocks are read; a row without samples and
-# without stretch is binding. A missing file, a [[spec]] block without name or figure, a
-# binding row with neither min nor max, a garbled value, or no binding row is an error naming the file and line.
+# Binding rows of a limits file
 
 namespace eval limits {}
 
+# The binding rows of the limits file PATH, as a dict row name -> {figure FIG min X max Y ...}.
+# Only [[spec]] blocks are read, and a row without samples and without stretch is binding.
 proc limits::read {path} {
     if {![file readable $path]} { error "limits: cannot read $path" }
     set fh [open $path]; set lines [split [::read $fh] \n]; close $fh

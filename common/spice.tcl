@@ -1,18 +1,4 @@
-# spice: run one ngspice deck in its own folder and read the figures it prints.
-#
-# run: DIR/NAME.sp is the whole deck; DIR/.spiceinit holds one thread and the HSPICE-compatible
-# mode the kit's models need; ngspice -b runs in DIR, its output (stdout and stderr) kept in
-# DIR/NAME.log and returned. One run folder a run: a second deck in the same folder would share
-# its .spiceinit and data files, so it is refused. ngspice reports most errors with exit 0, so
-# the output is read for its error lines too; a run with one is an error quoting it, never a
-# result. No time-out: a deck bounds its own work by its point counts.
-#
-# figures: every line `name = number` of the output (echo "name = $&x", and meas, which pads
-# with spaces and may append at= or targ= trig= fields), as a dict. A figure line with no
-# number or a garbled one, or a name printed twice, is an error, never skipped. ngspice's own
-# memory report line `Stack = 0 bytes.` is not a figure.
-#
-# Plain Tcl: runs in tclsh and in Magic's interpreter.
+# ngspice runs and their figures
 
 namespace eval spice {
     # The program run; a test points it elsewhere to see a missing ngspice refused.
@@ -27,7 +13,9 @@ namespace eval spice {
     variable own_lines {{^Stack = [0-9]+ bytes\.$}}
 }
 
-# Run TEXT as DIR/NAME.sp; return ngspice's output.
+# Run TEXT as DIR/NAME.sp in the folder DIR and return ngspice's output, also kept in
+# DIR/NAME.log. A second deck in a used folder would share its .spiceinit and data files, so it
+# is refused. There is no time-out, since a deck bounds its own work by its point counts.
 proc spice::run {dir name text} {
     variable program
     variable error_marks
@@ -47,6 +35,7 @@ proc spice::run {dir name text} {
     puts -nonewline $fh $text
     if {[string index $text end] ne "\n"} { puts $fh "" }
     close $fh
+    # one thread, and the HSPICE mode the kit's models need
     set fh [open [file join $dir .spiceinit] w]
     puts $fh "set num_threads=1"
     puts $fh "set ngbehavior=hsa"
@@ -69,6 +58,7 @@ proc spice::run {dir name text} {
             default { error "spice::run $deck: could not run $program: $out" }
         }
     }
+    # ngspice reports most errors with exit 0, so its output is read for error lines too.
     foreach line [split $out \n] {
         foreach mark $error_marks {
             if {[string first $mark $line] >= 0} {
@@ -84,7 +74,8 @@ proc spice::run {dir name text} {
     return $out
 }
 
-# Every figure line `name = number` of TEXT, as a dict name -> number.
+# Every figure line `name = number` of TEXT, as a dict name -> number. A figure line with no
+# number or a garbled one, or a name printed twice, is an error, never skipped.
 proc spice::figures {text} {
     variable own_lines
     set num {[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?}

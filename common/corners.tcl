@@ -1,23 +1,4 @@
-# corners: the corners of a locked limits file, and the ngspice text that sets up each one
-# from the kit.
-#
-# read: the [[corner]] blocks of a limits TOML file as a list of dicts (name process temp vdd
-# res cap), in the file's order; res and cap read "nom" where the block has none. Only the TOML
-# the limits files use is read (table headers, key = "string" or number, comments). Inside a
-# [[corner]] block anything else is refused with the file and line, so that no corner is
-# dropped or misread; other tables ([[spec]]) are skipped whole.
-#
-# header: .temp and the kit's models for one corner. A nominal corner is the kit's own .lib
-# section of its process. The kit has no section for a slow or fast process with low or high
-# passives, so a crossed corner is written out as the .include lines of the process section
-# with the passives' files of the kit's rc section (ll, hh, hl, lh, at tt) swapped in. The
-# crossing is made both ways (process section with the rc files, rc section with the process
-# files); if the two differ, the kit's sections no longer have one layout and nothing is
-# written. header CORNER include writes a nominal corner out the same way, from its own
-# section: the same models, read faster (ngspice 45 takes 6.0 s over the .lib line and 0.2 s
-# over the included files, one transistor at tt).
-#
-# Plain Tcl: runs in tclsh and in Magic's interpreter.
+# Corners of the limits files and their models
 
 namespace eval corners {
     variable processes {tt ss ff sf fs}
@@ -79,8 +60,10 @@ proc corners::close_block {path block} {
     return $out
 }
 
-# The [[corner]] blocks of the limits file PATH, as a list of dicts
-# {name N process P temp T vdd V res R cap C}; R and C are low, high or nom.
+# The [[corner]] blocks of the limits file PATH in the file's order, as a list of dicts
+# {name N process P temp T vdd V res R cap C}. R and C are low, high or nom. Only the TOML that
+# the limits files use is read. Anything else inside a [[corner]] block is refused with the file
+# and line, so that no corner is dropped or misread, and other tables are skipped whole.
 proc corners::read {path} {
     variable keys
     variable strings
@@ -177,7 +160,10 @@ proc corners::swap {body map what} {
 
 # The kit's model setup for PROCESS with the passives RES and CAP (nom, low or high), as the
 # .param and .include lines of its sections with every .include made absolute. For nom it is
-# the process section itself; else the process section with the rc section's passives.
+# the process section itself. The kit has no section for a slow or fast process with low or
+# high passives, so a crossed corner is the process section with the passives' files of the rc
+# section swapped in. The crossing is made both ways, and if the two differ, the kit's sections
+# no longer share one layout and nothing is written.
 proc corners::includes {process res cap} {
     set kit [kit]
     set lib [file join $kit sky130.lib.spice]
@@ -222,8 +208,10 @@ proc corners::includes {process res cap} {
 }
 
 # The ngspice text that sets up CORNER (a dict from corners::read): a comment naming it,
-# .temp, and the kit's models. FORM lib gives a nominal corner as the kit's .lib line; FORM
-# include writes every corner out as .include lines.
+# .temp, and the kit's models. FORM lib gives a nominal corner as the kit's .lib line, and FORM
+# include writes every corner out as .include lines. The include form reads the same models
+# faster: ngspice 45 takes 6.0 s over the .lib line and 0.2 s over the included files, one
+# transistor at tt.
 proc corners::header {corner {form lib}} {
     variable processes
     variable passives

@@ -1,9 +1,4 @@
-# kit: the passive sheet values that sizing reads from the kit's own files (typical corner),
-# so that a capacitor or resistor is sized from the same numbers the models use.
-#   kit::mim      {camimc cpmimc}: MiM cap per area (F/um^2) and per perimeter (F/um)
-#   kit::res W    {rcon rsheet}: p+ poly resistor head (ohm) and body (ohm per um of length)
-#                 for model width W, from the kit's discrete model file
-# A missing file or value, or a value that is not a positive number, is an error.
+# Passive values of the kit
 
 namespace eval kit {}
 
@@ -24,12 +19,15 @@ proc kit::value {path text key} {
     return $v
 }
 
+# MiM cap per area (F/um^2) and per perimeter (F/um), typical: {camimc cpmimc}
 proc kit::mim {} {
     set path [file join [pdk] sky130A libs.tech combined rescap res_typical__cap_typical__lin.spice]
     set t [read_file $path]
     return [list [value $path $t camimc] [value $path $t cpmimc]]
 }
 
+# Head (ohm) and body (ohm per um of length) of the p+ poly resistor of model width W, from the
+# kit's discrete model file, typical: {rcon rsheet}
 proc kit::res {w} {
     set name [string map {. p} [format %.2f $w]]
     set path [file join [pdk] sky130A libs.ref sky130_fd_pr spice sky130_fd_pr__res_high_po_$name.model.spice]

@@ -508,7 +508,8 @@ CI runs `bash .ci/run`, which checks the tools below and the kit's files and run
 | `scripts/build_cells.tcl` | builds the cells of `cells/prims.tcl` into `build/` (`make build`) |
 | `scripts/design_digest.sh` | the digest of the OTA's design inputs, written in the first line of each result file made outside CI, and with `model` the digest of the behavioural model's sources |
 | `scripts/timed.sh`, `scripts/time_table.py` | time each step of `make test` into `build/times.txt`, and print the time table |
-| `ota/` | the OTA's sizing: `sizing.tcl` (the script), `targets.tcl`, `relations.tcl` (the relations of "Design of Operational Transconductance Amplifier Using 0.35 um Technology", section III), `schematic.tcl`, `layout.tcl` (the layout from the primitives), `gmid.tcl`, `corners.tcl`, `spice.tcl`, `kit.tcl`, `limits.tcl`, and `sizes.tcl`, generated, the one source of sizes; `crossings.toml` and `crossings.tcl`, the crossings study (`make crossings`) |
+| `common/` | the simulation helpers that every block shares: `spice.tcl` (one ngspice run a folder and the figures it prints), `corners.tcl` (the corners of a limits file and the kit's models for each), `kit.tcl` (the kit's passive sheet values), `limits.tcl` (the binding rows of a limits file), `devices.tcl` (the device lines of the schematics) |
+| `ota/` | the OTA's sizing: `sizing.tcl` (the script), `targets.tcl`, `relations.tcl` (the relations of "Design of Operational Transconductance Amplifier Using 0.35 um Technology", section III), `schematic.tcl`, `layout.tcl` (the layout from the primitives), `gmid.tcl`, and `sizes.tcl`, generated, the one source of sizes; `crossings.toml` and `crossings.tcl`, the crossings study (`make crossings`) |
 | `benches/` | `ota.toml`, the OTA's benches and layout for the configurations that include it; ngspice decks that signoff runs: `neuron_rate.sp` with its fit `neuron_rate.py`, `neuron_start.sp`, `neuron_reset.sp` and `neuron_supply.sp` for the neuron, `prim_*.sp` for the primitives, `ota_*.sp` for the OTA, `window.ctl`, the 6 dB window search that the swing and icmr decks include, and `servo.sp`, the output servo that the open-loop decks include |
 | `checks/geometry.tcl` | reads Magic's extraction of a built cell: fingers, widths, centroids, a resistor's segments and their series chain |
 | `checks/guardring.tcl` | the guard-ring check. Each ring must be closed, with contacts and mcons at no more than the drawn pitch on every side, its li and metal1 loops closed over them, an n-tap ring inside n-well and a p-tap ring out of it, and the body port labelled on its metal1. Every transistor must sit inside a ring of its body's type and every poly resistor inside a p-tap ring. It prints `guardring ok` or `guardring BROKEN` a ring and exits non-zero on any fault. |

@@ -41,7 +41,7 @@ The study took 181 s on 8 cores, while other sign-off runs shared the machine.
 
 ## Results
 
-Run: `make crossings, signoff 1.6c, design e4a66d842c1ee55d`, on 2026-12-25, with Rz at 3.41
+Run: `make crossings, signoff 1.6c, design fbc4500c341ec156`, on 2026-12-25, with Rz at 3.41
 kohm.
 
 | crossing | corner | VDD | gain dB | GBW MHz | PM deg | GM dB | open-loop PM deg | rise V/us | fall V/us | settling ns | IDD uA | swing low V | swing high V |

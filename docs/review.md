@@ -23,7 +23,7 @@ second review are answered in `docs/review-cases.md`.
 | DR11 | a committed datasheet can never equal a fresh build | `make test` writes the datasheet after `signoff run` and compares its figures with the committed copy, leaving out each run's stamp and date (`make datasheet-check`); the datasheet names its run by signoff's version, the configuration, the digest of report.json's inputs and the date | answered |
 | DR12 | plan steps larger than three-hour issues | the issues: one step or less each (issues 2 to 5 take steps 1 to 4) | answered |
 | DR13 | two OTA faults do not cross the phase-margin row | on the extracted layout of the adopted sizes M6 at a quarter width reads 54.17 deg at ss_hot_rclow and Rz shorted 44.40 deg at fs_hot_rclow, both under 55 deg, and each also fails LVS as a second entry (docs/layout.md, planted faults); the design was not weakened | answered |
-| DR14 | the schematic's mismatch ignores m | `ota/schematic.tcl` and the library's netlist writer write `mult` equal to `m` on every transistor and on Cc's units; over 30 fixed-seed samples at tt the OTA writer's pair reads an offset sigma of 1.37 mV against 1.22 mV for the extracted pair cell of its size, hp_pair_p100, and written with m alone 6.11 mV (tests/ota_benches.test, ota-pair-mismatch-schematic, ota-pair-mismatch-m-only) | answered |
+| DR14 | the schematic's mismatch ignores m | `common/devices.tcl`, which writes the device lines of `ota/schematic.tcl`, and the library's netlist writer write `mult` equal to `m` on every transistor and on Cc's units; over 30 fixed-seed samples at tt the OTA writer's pair reads an offset sigma of 1.37 mV against 1.22 mV for the extracted pair cell of its size, hp_pair_p100, and written with m alone 6.11 mV (tests/ota_benches.test, ota-pair-mismatch-schematic, ota-pair-mismatch-m-only) | answered |
 | DR15 | the sizing script's `signoff sim` calls simulate the adopted schematic and share one folder | `ota/sizing.tcl` runs the six benches with one `signoff sim signoff/ota.toml ... --schematic -D schematic=PATH --out DIR` an attempt, in the attempt's own folder, and fails unless every run folder's copied netlist holds the attempt's device lines (tests/sizing.test: a wrong device, a device fewer and a missing run folder fail) | answered |
 | DR16 | the icmr bench's tail figures cannot be read after extraction | `benches/ota_icmr.sp` reads the tail from a bench replica of M5 driven from IBIAS and V(TAIL), never from a device inside hp_ota; it equals M5's own figures within 5 mV on the schematic at tt (tests/ota_swing.test, ota-icmr-tail-replica), and the bench prints both tail figures at all 18 corners on the extracted layout | answered |
 | DR17 | the CI budget leaves out the sizing and has no room for the neuron | `make test` runs `make sizes-check` (the committed sizes against a fresh build from the relations, 0.35 s on 8 cores) in place of the 18-corner `make sizing`, and prints each configuration's elapsed time | answered for the sizing; the neuron's share is checked when it is built |
