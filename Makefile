@@ -15,8 +15,9 @@ OTA_NET  := build/spice/hp_ota.spice
 OTA_MAG  := build/mag/hp_ota.mag
 NEURON_MAG := build/mag/hp_neuron.mag
 NEURON_NET := build/spice/hp_neuron.spice
+SYNAPSE_NET := build/spice/hp_synapse.spice
 CONTROLLER := build/controller/controller.so build/controller/controller_nopor.so
-CONFIGS  := prims ota neuron
+CONFIGS  := prims ota neuron synapse
 BENCHES  := $(basename $(notdir $(wildcard benches/ota_*.sp)))
 VIEWS    := build/views/hp_ota.lef build/views/hp_ota.sym build/views/hp_ota.osdi build/views/hp_ota_models.spice
 PYTHON   ?= python3
@@ -40,7 +41,7 @@ TESTS_B  = $(filter-out $(TESTS_A),$(notdir $(wildcard tests/*.test)))
 all: build
 
 help:
-	@echo "make build    draw every cell of cells/prims.tcl (build/mag/CELL.mag, build/spice/CELL.spice), the OTA's layout and its schematic"
+	@echo "make build    draw every cell of cells/prims.tcl (build/mag/CELL.mag, build/spice/CELL.spice), the OTA's and the neuron's layouts and the schematics of the OTA, the neuron and the synapse"
 	@echo "make layout   the OTA's layout alone: build/mag/hp_ota.mag and its subcells"
 	@echo "make neuron-layout  the neuron's layout alone: build/mag/hp_neuron.mag and its subcells, placing the built hp_ota"
 	@echo "make controller  the neuron's reset controller for d_cosim: build/controller/controller.so and controller_nopor.so (no power-up pulse)"
@@ -50,7 +51,7 @@ help:
 	@echo "make model-fit  fit the model's parameters to the extracted OTA: views/hp_ota_models.spice, stamped with signoff's version and the digests"
 	@echo "make crossings  the OTA's ac, loop, supply, slew and swing benches at the crossings of its ranges: docs/results/crossings.csv and a table"
 	@echo "make check-guardrings  the guard-ring geometry check on every cell built with a ring"
-	@echo "make signoff  signoff run on signoff/prims.toml, signoff/ota.toml and signoff/neuron.toml, each with its time, then signoff/pending"
+	@echo "make signoff  signoff run on signoff/prims.toml, ota.toml, neuron.toml and synapse.toml, each with its time, then signoff/pending"
 	@echo "make signoff-rc  signoff run on signoff/ota.toml with wire resistance extracted too (about 20 minutes on 8 cores)"
 	@echo "make picture  build/hp_ota.png from the GDS of the last OTA sign-off (KLayout's Python)"
 	@echo "make bench-times  each OTA bench once at ss_cold on one core, timed (the table in docs/benches.md)"
@@ -66,7 +67,7 @@ help:
 	@echo "make test     build, views, controller, pytest, check-guardrings, sizes-check, signoff, unit, datasheet-check, then the time table"
 	@echo "make clean    remove build/"
 
-build: $(STAMP) $(OTA_NET) $(OTA_MAG) $(NEURON_NET) $(NEURON_MAG)
+build: $(STAMP) $(OTA_NET) $(OTA_MAG) $(NEURON_NET) $(NEURON_MAG) $(SYNAPSE_NET)
 
 layout: $(OTA_MAG)
 
@@ -133,6 +134,9 @@ datasheet-check:
 
 $(NEURON_NET): neuron/sizes.tcl neuron/schematic.tcl common/devices.tcl $(OTA_NET)
 	$(TCLSH) neuron/schematic.tcl neuron/sizes.tcl $(OTA_NET) $@
+
+$(SYNAPSE_NET): synapse/sizes.tcl synapse/schematic.tcl common/devices.tcl
+	$(TCLSH) synapse/schematic.tcl synapse/sizes.tcl $@
 
 # The neuron's reset controller for d_cosim, and a copy with no power-up pulse. vlnggen writes
 # NAME.so and NAME_obj_dir into the folder it runs in and exits 0 on a failed build, so each

@@ -2,13 +2,13 @@
 """Firing rate fit of the neuron"""
 
 import os
-import re
 import sys
 
 import numpy
 
+from linearity import inl_pct, read_pairs
+
 COUNT = 9
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
 
 class RateError(Exception):
@@ -17,19 +17,9 @@ class RateError(Exception):
 
 def read_rates(path):
     try:
-        with open(path) as f:
-            lines = f.read().splitlines()
-    except OSError as e:
-        raise RateError(f"cannot read {path}: {e.strerror}")
-    except UnicodeDecodeError:
-        raise RateError(f"{path}: not a text file")
-
-    rows = []
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        if len(fields) != 2 or not all(NUMBER.fullmatch(x) for x in fields):
-            raise RateError(f"{path}:{number}: not two decimal numbers: {line.strip()}")
-        rows.append([float(x) for x in fields])
+        rows = read_pairs(path)
+    except ValueError as e:
+        raise RateError(str(e))
     if len(rows) != COUNT:
         raise RateError(f"{path}: {len(rows)} lines, not {COUNT}")
 
@@ -42,25 +32,6 @@ def read_rates(path):
         if rate < 0:
             raise RateError(f"{path}:{number}: negative rate {rate:g} kHz")
     return currents, rates
-
-
-def line_fit(x, y):
-    x = numpy.asarray(x, dtype=float)
-    y = numpy.asarray(y, dtype=float)
-    dx = x - x.mean()
-    slope = (dx * (y - y.mean())).sum() / (dx * dx).sum()
-    intercept = y.mean() - slope * x.mean()
-    return slope, intercept
-
-
-def inl_pct(x, y):
-    x = numpy.asarray(x, dtype=float)
-    y = numpy.asarray(y, dtype=float)
-    if y[-1] <= 0:
-        raise RateError("no rate at the highest current")
-    slope, intercept = line_fit(x, y)
-    deviation = numpy.abs(y - (slope * x + intercept)).max()
-    return 100 * deviation / y[-1]
 
 
 def figures(x, y):

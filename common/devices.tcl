@@ -43,3 +43,40 @@ proc devices::mim {name top bot w l units} {
     # mult for the cap's mismatch term too
     return "X$name $top $bot sky130_fd_pr__cap_mim_m3_1 w=$w l=$l mult=$units m=$units"
 }
+
+# Source and drain diffusion of DEV laid out as one finger row of m fingers, sources at both
+# ends, each region 0.29 um long (the finger row's two contact-to-gate spaces and a contact), as
+# ad= as= pd= ps= for one finger, since m multiplies them. The kit's schematic models leave
+# them at 0, which drops the junctions' capacitance and leakage.
+proc devices::diffusion {dev} {
+    foreach k {w m} {
+        if {![dict exists $dev $k]} { error "devices: diffusion of a device with no $k" }
+    }
+    set w [dict get $dev w]
+    set m [dict get $dev m]
+    if {![string is double -strict $w] || $w <= 0} { error "devices: diffusion of w '$w', not a positive width" }
+    if {![string is entier -strict $m] || $m < 1} { error "devices: diffusion of m '$m', not a whole number of 1 or more" }
+    set length 0.29
+    set drains [expr {($m + 1) / 2}]
+    set sources [expr {($m + 2) / 2}]
+    return [format "ad=%.6g as=%.6g pd=%.6g ps=%.6g" \
+        [expr {$drains * $w * $length / $m}] [expr {$sources * $w * $length / $m}] \
+        [expr {2.0 * $drains * ($w + $length) / $m}] [expr {2.0 * $sources * ($w + $length) / $m}]]
+}
+
+# The value that the sizes file PATH sets in NAME
+proc devices::sizes {path name} {
+    if {![file readable $path]} { error "cannot read $path" }
+    if {[namespace exists ::devices::file]} { namespace delete ::devices::file }
+    namespace eval ::devices::file [list source $path]
+    if {![info exists ::devices::file::$name]} { error "$path sets no $name" }
+    return [set ::devices::file::$name]
+}
+
+# TEXT into PATH, its folder made first
+proc devices::write {path text} {
+    file mkdir [file dirname $path]
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+}

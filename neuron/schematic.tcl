@@ -68,16 +68,10 @@ proc neuron::netlist {sizes ota} {
 proc neuron::main {argv} {
     if {[llength $argv] != 3} { error "usage: tclsh neuron/schematic.tcl SIZES OTA_SPICE OUT" }
     lassign $argv sizes_file ota_file out
-    foreach f [list $sizes_file $ota_file] {
-        if {![file readable $f]} { error "neuron: cannot read $f" }
-    }
-    namespace eval ::neuron_sizes [list source $sizes_file]
-    if {![info exists ::neuron_sizes::hp_neuron_sizes]} { error "neuron: $sizes_file sets no hp_neuron_sizes" }
+    set sizes [devices::sizes $sizes_file hp_neuron_sizes]
+    if {![file readable $ota_file]} { error "cannot read $ota_file" }
     set fh [open $ota_file]; set ota [read $fh]; close $fh
-    file mkdir [file dirname $out]
-    set fh [open $out w]
-    puts -nonewline $fh [netlist $::neuron_sizes::hp_neuron_sizes $ota]
-    close $fh
+    devices::write $out [netlist $sizes $ota]
     puts "neuron: wrote $out"
 }
 

@@ -40,13 +40,8 @@ proc schematic::netlist {sizes {cell hp_ota}} {
 proc schematic::main {argv} {
     if {[llength $argv] != 2} { error "usage: tclsh ota/schematic.tcl SIZES OUT" }
     lassign $argv sizes_file out
-    if {![file readable $sizes_file]} { error "schematic: cannot read $sizes_file (run make sizing)" }
-    namespace eval ::sizes_read [list source $sizes_file]
-    if {![info exists ::sizes_read::hp_ota_sizes]} { error "schematic: $sizes_file sets no hp_ota_sizes" }
-    file mkdir [file dirname $out]
-    set fh [open $out w]
-    puts -nonewline $fh [netlist $::sizes_read::hp_ota_sizes]
-    close $fh
+    if {![file readable $sizes_file]} { error "cannot read $sizes_file (run make sizing)" }
+    devices::write $out [netlist [devices::sizes $sizes_file hp_ota_sizes]]
     puts "schematic: wrote $out"
 }
 

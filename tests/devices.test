@@ -38,3 +38,43 @@ test devices-mim "a MiM line names the model, w, l, and mult equal to m" -body {
 test devices-mim-units-garbled "a garbled units value fails" -body {
     dev_error { devices::mim CC NZ OUT 6 6 1x6 }
 } -result {devices: CC has units '1x6', not a whole number of 1 or more}
+
+# diffusion of a finger row
+puts "devices: diffusion"
+test devices-diffusion-eight "eight fingers: four drain and five source regions of w x 0.29 um, a finger's share" -body {
+    devices::diffusion {type n w 5 l 20 m 8}
+} -result {ad=0.725 as=0.90625 pd=5.29 ps=6.6125}
+test devices-diffusion-one "one finger: one region on each side" -body {
+    devices::diffusion {type n w 1 l 0.5 m 1}
+} -result {ad=0.29 as=0.29 pd=2.58 ps=2.58}
+test devices-diffusion-three "three fingers: two regions on each side" -body {
+    devices::diffusion {type p w 2 l 1 m 3}
+} -result {ad=0.386667 as=0.386667 pd=3.05333 ps=3.05333}
+test devices-diffusion-length "the region's length is the finger row's source and drain width" -body {
+    expr {abs([hyaprim::fetrow::sd_width] - 0.29) < 1e-9}
+} -result 1
+test devices-diffusion-garbled "a device with no w, or an m that is not a whole number, fails" -body {
+    list [dev_error { devices::diffusion {type n l 1 m 2} }] [dev_error { devices::diffusion {type n w 1 l 1 m 2.5} }]
+} -result {{devices: diffusion of a device with no w} {devices: diffusion of m '2.5', not a whole number of 1 or more}}
+
+# sizes files and written netlists
+puts "devices: sizes files"
+test devices-sizes-read "a sizes file's dict, read again after another file" -body {
+    set dir [file join $::hp_root build tests devices]
+    file mkdir $dir
+    set one [file join $dir one.tcl]
+    set two [file join $dir two.tcl]
+    devices::write $one "set cell_sizes {M1 {type n w 4 l 1 m 2}}\n"
+    devices::write $two "set other_sizes {}\n"
+    list [devices::sizes $one cell_sizes] [dev_error { devices::sizes $two cell_sizes }]
+} -match glob -result {{M1 {type n w 4 l 1 m 2}} {*two.tcl sets no cell_sizes}}
+test devices-sizes-missing "a sizes file that is not there fails" -body {
+    dev_error { devices::sizes [file join $::hp_root build tests devices absent.tcl] cell_sizes }
+} -match glob -result {cannot read *absent.tcl}
+test devices-write-folder "a netlist written into a folder not made yet" -body {
+    set path [file join $::hp_root build tests devices new folder cell.spice]
+    file delete -force [file join $::hp_root build tests devices new]
+    devices::write $path "* cell\n"
+    set fh [open $path]; set text [read $fh]; close $fh
+    set text
+} -result "* cell\n"

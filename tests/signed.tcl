@@ -56,23 +56,28 @@ proc signed::folder {config {root ""}} {
 }
 
 # Figures that the sign-off's run of BENCH at WHERE printed, as a dict, from the "name = number"
-# lines of its log. Each of NAMES must be printed once, as a number.
+# lines of its log and of its post script's log, where it has one. Each of NAMES must be printed
+# once, as a number.
 proc signed::figures {config bench where names {root ""}} {
     set dir [signed::folder $config $root]
-    set log [file join $dir spec $bench $where run.log]
+    set run [file join $dir spec $bench $where]
+    set log [file join $run run.log]
     if {![file isfile $log]} { error "no run of $bench at $where in $dir: the sign-off ran no such bench or corner" }
-    set fh [open $log]; set text [read $fh]; close $fh
     set found {}
-    foreach line [split $text \n] {
-        if {![regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> name value] || $name ni $names} continue
-        if {[dict exists $found $name]} { error "$log: $name printed twice" }
-        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-            error "$log: $name = '$value' is not a number"
+    foreach log [list $log [file join $run post.log]] {
+        if {![file isfile $log]} continue
+        set fh [open $log]; set text [read $fh]; close $fh
+        foreach line [split $text \n] {
+            if {![regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> name value] || $name ni $names} continue
+            if {[dict exists $found $name]} { error "$log: $name printed twice" }
+            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+                error "$log: $name = '$value' is not a number"
+            }
+            dict set found $name $value
         }
-        dict set found $name $value
     }
     foreach name $names {
-        if {![dict exists $found $name]} { error "$log: no figure $name" }
+        if {![dict exists $found $name]} { error "$run: no figure $name in run.log or post.log" }
     }
     return $found
 }

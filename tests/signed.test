@@ -84,7 +84,17 @@ test signed-no-corner "a corner that the sign-off did not run" -body {
 } -returnCodes error -match glob -result {no run of ac at ss in *}
 test signed-no-figure "a figure the log does not print" -body {
     signed::figures demo ac tt {gain_db gbw_mhz} [signed_case no_figure]
-} -returnCodes error -match glob -result {*run.log: no figure gbw_mhz}
+} -returnCodes error -match glob -result {*no figure gbw_mhz in run.log or post.log}
+test signed-post "a figure of the post script's log beside the deck's" -body {
+    set root [signed_case post]
+    signed_write [file join $root build signoff demo spec ac tt post.log] "phase_margin_deg = 61.5\n"
+    signed::figures demo ac tt {gain_db phase_margin_deg} $root
+} -result {gain_db 73.4517 phase_margin_deg 61.5}
+test signed-post-twice "a figure printed by the deck and again by its post script" -body {
+    set root [signed_case post_twice]
+    signed_write [file join $root build signoff demo spec ac tt post.log] "gain_db = 73.5\n"
+    signed::figures demo ac tt gain_db $root
+} -returnCodes error -match glob -result {*post.log: gain_db printed twice}
 test signed-twice "a figure printed twice" -body {
     signed::figures demo ac tt gain_db [signed_case twice log "gain_db = 73.4\ngain_db = 73.5\n"]
 } -returnCodes error -match glob -result {*gain_db printed twice}

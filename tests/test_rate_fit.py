@@ -102,44 +102,6 @@ def test_good_file_read(tmp_path):
     assert rates[-1] == pytest.approx(model_rates(150e-9)[-1], rel=1e-5)
 
 
-# worst deviation in both orders
-def deviations(case):
-    # orthogonal to 1 and x, so the fitted line stays 10 x + 100
-    bumps = np.zeros(9)
-    bumps[[1, 2, 7]] = [5, -6, 1]
-    if case in ("reversed", "negated_reversed"):
-        bumps = bumps[::-1]
-    if case in ("negated", "negated_reversed"):
-        bumps = -bumps
-    return bumps
-
-
-@pytest.mark.parametrize("case", ["plain", "reversed", "negated", "negated_reversed"])
-def test_inl_picks_largest_deviation(case):
-    x = np.arange(1, 10, dtype=float)
-    y = 10 * x + 100 + deviations(case)
-    assert y[-1] == 190
-    assert neuron_rate.inl_pct(x, y) == pytest.approx(100 * 6 / 190)
-
-
-# least squares by hand
-def test_line_fit_three_points():
-    x = [0.0, 1.0, 2.0]
-    y = [1.0, 3.0, 4.0]
-    n = 3
-    sum_x = 0 + 1 + 2
-    sum_y = 1 + 3 + 4
-    sum_xx = 0 + 1 + 4
-    sum_xy = 0 * 1 + 1 * 3 + 2 * 4
-    slope = (n * sum_xy - sum_x * sum_y) / (n * sum_xx - sum_x**2)
-    intercept = (sum_y - slope * sum_x) / n
-    assert slope == 1.5
-    assert intercept == pytest.approx(7 / 6)
-    fitted = neuron_rate.line_fit(x, y)
-    assert fitted[0] == pytest.approx(slope)
-    assert fitted[1] == pytest.approx(intercept)
-
-
 # figures and a stuck neuron
 def test_figures_of_a_working_neuron():
     rates = model_rates(150e-9)

@@ -11,23 +11,25 @@ specification allows CI 60 minutes on a 2-core machine.
 
 | step | what it runs |
 |---|---|
-| build | every cell of `cells/prims.tcl`, the OTA's and the neuron's schematics and layouts |
+| build | every cell of `cells/prims.tcl`, the OTA's and the neuron's schematics and layouts, the synapse's schematic |
 | views | the OTA's LEF and symbol, the compiled Verilog-A model, and the committed model parameters once their stamp is checked |
 | controller | the neuron's reset controller for `d_cosim`, with and without its power-up pulse |
 | pytest | the Python tests |
 | check-guardrings | the guard-ring check on every cell drawn with a ring and on the flattened OTA and neuron |
 | sizes-check | `ota/sizes.tcl` against the relations |
-| signoff prims, signoff ota, signoff neuron | `signoff run` whole on each configuration, then `signoff/pending` printed |
+| signoff prims, signoff ota, signoff neuron, signoff synapse | `signoff run` whole on each configuration, then `signoff/pending` printed |
 | Tcl tests | every `tests/*.test` in two Magic processes at once, then every listed miss held to a test that ran |
 | datasheet-check | the datasheet written again and its figures compared with `docs/hp_ota_datasheet.md` |
 
-The Tcl tests run after the sign-off because three of them read its results. `tests/model.test`
+The Tcl tests run after the sign-off because four of them read its results. `tests/model.test`
 takes the extracted OTA's ac, slew, swing, icmr and thd figures and its swing scans from the OTA's
 sign-off, which runs those benches at every corner, and runs the step, follower and starved ac
 cases on the netlist that the sign-off extracted. `tests/neuron.test` runs its start, reset and
 supply benches on the neuron's extracted netlist, since the sign-off runs no bench that no row
 uses, and takes the OTA's supply figure at tt from the OTA's sign-off.
 `tests/ota_pm_mismatch.test` runs its 300 samples on the OTA's extracted netlist.
+`tests/synapse.test` holds the synapse's charge, leak and pedestal from its sign-off against IW x
+T_SPK and the junctions' leakage by hand.
 `tests/signed.tcl` reads these results. It fails when the sign-off's folder or report is
 missing or garbled, when the run ended otherwise than PASS or OPEN, when a file that the report
 lists as an input has changed or gone since, and when a figure is missing, printed twice or not a

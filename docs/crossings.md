@@ -41,8 +41,9 @@ The study took 181 s on 8 cores, while other sign-off runs shared the machine.
 
 ## Results
 
-Run: `make crossings, signoff 1.6c, design fbc4500c341ec156`, on 2026-12-25, with Rz at 3.41
-kohm.
+Run: `make crossings, signoff 1.6c, design 7990b7f5a6180dfc`, on 2026-12-26, with Rz at 3.41
+kohm. The run of 2026-12-25, before the design digest took the OTA's schematic as written, gave
+the same figures.
 
 | crossing | corner | VDD | gain dB | GBW MHz | PM deg | GM dB | open-loop PM deg | rise V/us | fall V/us | settling ns | IDD uA | swing low V | swing high V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|

@@ -84,7 +84,8 @@ part of `make test`. The fit reads only figures of the extracted OTA, through `s
 
 The file's first line is its stamp, in the form `* make model-fit, signoff 1.6c, design
 DIGEST, model DIGEST`. The design digest is that of the result files in `docs/results/`
-(`scripts/design_digest.sh`), over the OTA's sources, benches and locked limits. The model digest
+(`scripts/design_digest.sh`), over the OTA's layout sources, its schematic as the writer makes it,
+its benches and its locked limits. The model digest
 (`scripts/design_digest.sh model`) covers the model's own sources: `views/hp_ota.va`,
 `views/fit.py`, the three benches of `views/` and their two configurations. `make views` checks
 the stamp and the cards with `views/cards.py` before it copies the file into `build/views/`. A
