@@ -6,7 +6,7 @@ import json
 import os
 import sys
 
-STATUSES = {"pass", "fail", "n/a", "error"}
+STATUSES = {"pass", "fail", "open", "n/a", "error"}
 
 
 class TimeError(Exception):
@@ -41,7 +41,8 @@ def check_lines(report_path):
         if not isinstance(check, dict) or check.get("status") not in STATUSES or "seconds" not in check:
             raise TimeError(f"{report_path}: check {name} has no status or seconds")
         value = seconds(str(check["seconds"]), f"{report_path}: {name}")
-        failed = 0 if check["status"] in ("pass", "n/a") else 1
+        # an open check's failures all stand in the pending list, and signoff exits 0 on it
+        failed = 0 if check["status"] in ("pass", "open", "n/a") else 1
         lines.append(f"2\t{name}\t{value:.1f}\t{failed}\t-")
     return lines
 

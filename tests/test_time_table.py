@@ -77,6 +77,16 @@ def test_check_lines(tmp_path):
     assert time_table.check_lines(path) == ["2\tdrc\t7.6\t0\t-", "2\tspec\t120.0\t1\t-", "2\tlef\t0.0\t0\t-"]
 
 
+def test_check_lines_open(tmp_path):
+    path = report(tmp_path, {"spec": {"status": "open", "seconds": 36.2}, "faults": {"status": "error", "seconds": 1.0}})
+    assert time_table.check_lines(path) == ["2\tspec\t36.2\t0\t-", "2\tfaults\t1.0\t1\t-"]
+
+
+def test_check_lines_unknown_status(tmp_path):
+    with pytest.raises(time_table.TimeError, match="no status or seconds"):
+        time_table.check_lines(report(tmp_path, {"spec": {"status": "partial", "seconds": 2.0}}))
+
+
 def test_check_lines_missing_report(tmp_path):
     with pytest.raises(time_table.TimeError, match="no .*report.json"):
         time_table.check_lines(str(tmp_path / "report.json"))
