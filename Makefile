@@ -16,6 +16,8 @@ OTA_MAG  := build/mag/hp_ota.mag
 NEURON_MAG := build/mag/hp_neuron.mag
 NEURON_NET := build/spice/hp_neuron.spice
 SYNAPSE_NET := build/spice/hp_synapse.spice
+SYNAPSE_MAG := build/mag/hp_synapse.mag
+BLOCK_LIB := common/block.tcl common/devices.tcl scripts/build_block.tcl
 CONTROLLER := build/controller/controller.so build/controller/controller_nopor.so
 CONFIGS  := prims ota neuron synapse
 BENCHES  := $(basename $(notdir $(wildcard benches/ota_*.sp)))
@@ -36,7 +38,7 @@ TESTS_A := $(notdir $(wildcard tests/bench*.test)) ota_benches.test ota_offset.t
            ota_slew.test ota_swing.test ota_thd.test
 TESTS_B  = $(filter-out $(TESTS_A),$(notdir $(wildcard tests/*.test)))
 
-.PHONY: all build layout neuron-layout views model-fit controller crossings schematic-figures datasheet datasheet-check test test-steps unit pytest check-guardrings signoff signoff-rc picture bench-times mc pm-split gmid sizing sizes-check schematic clean help FORCE
+.PHONY: all build layout neuron-layout synapse-layout views model-fit controller crossings schematic-figures datasheet datasheet-check test test-steps unit pytest check-guardrings signoff signoff-rc picture bench-times mc pm-split gmid sizing sizes-check schematic clean help FORCE
 
 all: build
 
@@ -44,13 +46,14 @@ help:
 	@echo "make build    draw every cell of cells/prims.tcl (build/mag/CELL.mag, build/spice/CELL.spice), the OTA's and the neuron's layouts and the schematics of the OTA, the neuron and the synapse"
 	@echo "make layout   the OTA's layout alone: build/mag/hp_ota.mag and its subcells"
 	@echo "make neuron-layout  the neuron's layout alone: build/mag/hp_neuron.mag and its subcells, placing the built hp_ota"
+	@echo "make synapse-layout  the synapse's layout alone: build/mag/hp_synapse.mag and its subcells"
 	@echo "make controller  the neuron's reset controller for d_cosim: build/controller/controller.so and controller_nopor.so (no power-up pulse)"
 	@echo "make unit     the Tcl tests in two Magic processes, after make signoff, whose results some read; closing with every listed miss held to a test"
 	@echo "make pytest   the Python tests of the model's fit"
 	@echo "make views    the OTA's LEF, xschem symbol and compiled Verilog-A model in build/views/, and the committed model parameters once their stamp is checked"
 	@echo "make model-fit  fit the model's parameters to the extracted OTA: views/hp_ota_models.spice, stamped with signoff's version and the digests"
 	@echo "make crossings  the OTA's ac, loop, supply, slew and swing benches at the crossings of its ranges: docs/results/crossings.csv and a table"
-	@echo "make check-guardrings  the guard-ring geometry check on every cell built with a ring"
+	@echo "make check-guardrings  the guard-ring geometry check on every cell built with a ring, and on the flattened OTA, neuron and synapse"
 	@echo "make signoff  signoff run on signoff/prims.toml, ota.toml, neuron.toml and synapse.toml, each with its time, then signoff/pending"
 	@echo "make signoff-rc  signoff run on signoff/ota.toml with wire resistance extracted too (about 20 minutes on 8 cores)"
 	@echo "make picture  build/hp_ota.png from the GDS of the last OTA sign-off (KLayout's Python)"
@@ -67,21 +70,28 @@ help:
 	@echo "make test     build, views, controller, pytest, check-guardrings, sizes-check, signoff, unit, datasheet-check, then the time table"
 	@echo "make clean    remove build/"
 
-build: $(STAMP) $(OTA_NET) $(OTA_MAG) $(NEURON_NET) $(NEURON_MAG) $(SYNAPSE_NET)
+build: $(STAMP) $(OTA_NET) $(OTA_MAG) $(NEURON_NET) $(NEURON_MAG) $(SYNAPSE_NET) $(SYNAPSE_MAG)
 
 layout: $(OTA_MAG)
 
-$(OTA_MAG): $(LIB) ota/layout.tcl ota/sizes.tcl scripts/build_layout.tcl
+$(OTA_MAG): $(LIB) ota/layout.tcl ota/sizes.tcl $(BLOCK_LIB)
 	@mkdir -p build
-	$(MAGIC) scripts/build_layout.tcl </dev/null > build/build_layout.log 2>&1 || { cat build/build_layout.log; exit 1; }
+	BLOCK=ota $(MAGIC) scripts/build_block.tcl </dev/null > build/build_layout.log 2>&1 || { cat build/build_layout.log; exit 1; }
 	@grep '^built ' build/build_layout.log
 
 neuron-layout: $(NEURON_MAG)
 
-$(NEURON_MAG): $(LIB) neuron/layout.tcl neuron/sizes.tcl scripts/build_neuron_layout.tcl $(OTA_MAG)
+$(NEURON_MAG): $(LIB) neuron/layout.tcl neuron/sizes.tcl $(BLOCK_LIB) $(OTA_MAG)
 	@mkdir -p build
-	$(MAGIC) scripts/build_neuron_layout.tcl </dev/null > build/build_neuron_layout.log 2>&1 || { cat build/build_neuron_layout.log; exit 1; }
+	BLOCK=neuron $(MAGIC) scripts/build_block.tcl </dev/null > build/build_neuron_layout.log 2>&1 || { cat build/build_neuron_layout.log; exit 1; }
 	@grep '^built ' build/build_neuron_layout.log
+
+synapse-layout: $(SYNAPSE_MAG)
+
+$(SYNAPSE_MAG): $(LIB) synapse/layout.tcl synapse/sizes.tcl $(BLOCK_LIB)
+	@mkdir -p build
+	BLOCK=synapse $(MAGIC) scripts/build_block.tcl </dev/null > build/build_synapse_layout.log 2>&1 || { cat build/build_synapse_layout.log; exit 1; }
+	@grep '^built ' build/build_synapse_layout.log
 
 views: $(VIEWS)
 
@@ -185,14 +195,14 @@ unit: build views controller
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every cell drawn with a guard ring, the flattened OTA and the flattened neuron
-# (build/ring_cells.txt, build/ring_layouts.txt and build/ring_neuron.txt, written by the
-# builds); a missing or empty list is a failure.
+# Every cell drawn with a guard ring, the flattened OTA, neuron and synapse (build/ring_cells.txt,
+# build/ring_ota.txt, build/ring_neuron.txt and build/ring_synapse.txt, written by the builds); a
+# missing or empty list is a failure.
 check-guardrings: build
-	@for list in build/ring_cells.txt build/ring_layouts.txt build/ring_neuron.txt; do \
+	@for list in build/ring_cells.txt build/ring_ota.txt build/ring_neuron.txt build/ring_synapse.txt; do \
 	    test -s $$list || { echo "check-guardrings: $$list is missing or empty"; exit 1; }; \
 	done
-	GUARDRING_CELLS="$$(sed 's|.*|build/mag/&.mag|' build/ring_cells.txt build/ring_layouts.txt build/ring_neuron.txt)" $(MAGIC) checks/guardring.tcl </dev/null 2>&1 | grep '^guardring '; \
+	GUARDRING_CELLS="$$(sed 's|.*|build/mag/&.mag|' build/ring_cells.txt build/ring_ota.txt build/ring_neuron.txt build/ring_synapse.txt)" $(MAGIC) checks/guardring.tcl </dev/null 2>&1 | grep '^guardring '; \
 	exit $${PIPESTATUS[0]}
 
 # Every configuration whole, each timed with its checks; OPEN (all failures pending) exits 0, FAIL

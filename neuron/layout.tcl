@@ -1,13 +1,12 @@
 # Neuron layout from the primitives
 
+source [file join [file dirname [info script]] .. common block.tcl]
+
 namespace eval neuron_layout {
     variable cell hp_neuron
     # The integrator, placed whole from its own build
     variable ota hp_ota
-    # Subcell origins, and each subcell's build result (bbox and ports)
-    variable at {}
-    variable built {}
-    variable magic_layer {metal1 m1 metal2 m2 metal3 m3 metal4 m4}
+    namespace import ::block::*
 }
 
 # Sizes as the schematic reads them
@@ -107,156 +106,28 @@ proc neuron_layout::inverters {s type} {
     return [list type $type w $w l [dict get $one l] fingers $row gates {A CO B F1} drains {A F1 B FIRE} ring 1]
 }
 
-# The integrator's bbox and ports {name {layer x1 y1 x2 y2}}, read from its built cell
-proc neuron_layout::ota_cell {magdir} {
-    variable ota
-    set path [file join $magdir $ota.mag]
-    if {![file readable $path]} { error "neuron layout: no $path (run make layout)" }
-    set fh [open $path]; set text [read $fh]; close $fh
-    if {![regexp -line {^magscale ([0-9]+) ([0-9]+)$} $text -> num den]} { error "neuron layout: $path has no magscale" }
-    set u [expr {0.01 * $num / $den}]
-    set ports {}
-    foreach {- layer x1 y1 x2 y2 name} [regexp -all -inline -line {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)\nport } $text] {
-        dict set ports $name [list [dict get {metal4 m4 metal3 m3} $layer] \
-            [expr {$x1 * $u}] [expr {$y1 * $u}] [expr {$x2 * $u}] [expr {$y2 * $u}]]
-    }
-    load $ota
-    select top cell
-    # box values reads in Magic's internal units unless asked for microns
-    units microns
-    set bbox [box values]
-    units default
-    select clear
-    return [list bbox $bbox ports $ports]
-}
-
-# Place subcell NAME with its origin at (X, Y); getcell puts the bbox's lower left at the box's.
-proc neuron_layout::place {name x y} {
-    variable at
-    variable built
-    variable cell
-    variable ota
-    lassign [dict get $built $name bbox] x1 y1
-    box values [expr {$x + $x1}]um [expr {$y + $y1}]um [expr {$x + $x1}]um [expr {$y + $y1}]um
-    getcell [expr {$name eq "ota" ? $ota : "${cell}_$name"}]
-    dict set at $name [list $x $y]
-}
-
-# Port PORT of placed subcell NAME: {layer x1 y1 x2 y2} in the top cell
-proc neuron_layout::port {name port} {
-    variable at
-    variable built
-    variable magic_layer
-    lassign [dict get $at $name] x y
-    if {$name eq "ota"} {
-        lassign [dict get $built ota ports $port] layer x1 y1 x2 y2
-        return [list $layer [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
-    }
-    foreach p [dict get $built $name ports] {
-        lassign $p n layer bx
-        if {$n ne $port} continue
-        lassign $bx x1 y1 x2 y2
-        return [list [dict get $magic_layer $layer] [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
-    }
-    error "neuron layout: $name has no port $port"
-}
-
-proc neuron_layout::snap {v} {
-    return [hyaprim::draw::ongrid $v]
-}
-
-# A net: each pin is stacked up to metal4 and dropped on a metal4 line to the metal3 trunk at
-# TRUNK; PINS are {layer x y}. The trunk spans the pins' x. A pin given as {m4 x y} or
-# {m3 x y} is reached without a stack below it.
-proc neuron_layout::net {trunk pins {width 0.5}} {
-    set xs {}
-    foreach p $pins {
-        lassign $p layer x y
-        if {$layer ne "m4"} { hyaprim::route::stack $x $y $layer m4 }
-        if {abs($y - $trunk) > 1e-6} { hyaprim::route::wire m4 $x $y $x $trunk $width }
-        hyaprim::route::stack $x $trunk m3 m4
-        lappend xs $x
-    }
-    set xs [lsort -real $xs]
-    if {[lindex $xs 0] < [lindex $xs end]} {
-        hyaprim::route::wire m3 [lindex $xs 0] $trunk [lindex $xs end] $trunk $width
-    }
-}
-
-# Label NAME on a metal4 box at (X, Y); INDEX > 0 makes it that port of the cell
-proc neuron_layout::tag {name x y index} {
-    set h 0.25
-    set b [hyaprim::draw::rect metal4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
-    if {$index > 0} {
-        hyaprim::draw::label_port $name metal4 $b $index
-    } else {
-        lassign $b x1 y1 x2 y2
-        box values ${x1}um ${y1}um ${x2}um ${y2}um
-        # Magic knows its commands only by their bare names, so the call is made from the global level.
-        uplevel #0 [list label $name c metal4]
-        select clear
-    }
-}
-
 # Build the subcells and the top cell into DIR/mag
 proc neuron_layout::build {sizes_file dir} {
-    variable built
-    variable at
     variable cell
-    set built {}
-    set at {}
+    variable ota
+    block::start $cell
     foreach {name prim params} [groups [sizes $sizes_file]] {
-        dict set built $name [hyaprim::build $prim ${cell}_$name $params $dir]
+        block::build_cell $name $prim $params $dir
     }
     set magdir [file normalize [file join $dir mag]]
-    set mag [file join $magdir $cell.mag]
-    file delete $mag
     addpath $magdir
-    dict set built ota [ota_cell $magdir]
-    if {$cell in [cellname list allcells]} {
-        load ${cell}_cint
-        cellname delete $cell
-    }
-    cellname create $cell
-    load $cell
-    floorplan
-    wiring
-    select clear
-    set here [pwd]
-    cd $magdir
-    save $cell
-    cd $here
-    if {![file isfile $mag]} { error "neuron layout: Magic did not write $mag" }
+    block::read_cell ota $ota $magdir
+    block::finish $magdir { floorplan; wiring }
     puts "built $cell (layout): [file join $dir mag $cell.mag]"
-}
-
-# Place NAME with its bbox's lower left at (LEFT, BOTTOM); returns its right and top
-proc neuron_layout::put {name left bottom} {
-    variable built
-    lassign [dict get $built $name bbox] x1 y1 x2 y2
-    place $name [snap [expr {$left - $x1}]] [snap [expr {$bottom - $y1}]]
-    return [list [expr {$left + $x2 - $x1}] [expr {$bottom + $y2 - $y1}]]
-}
-
-# Cells left to right from LEFT on BOTTOM, GAP apart; returns the row's right and top
-proc neuron_layout::put_row {names left bottom gap} {
-    set top $bottom
-    foreach name $names {
-        lassign [put $name $left $bottom] right t
-        set top [expr {max($top, $t)}]
-        set left [expr {$right + $gap}]
-    }
-    return [list $right $top]
 }
 
 # The OTA at the origin and Cint on its right, under the switch and the RESETB inverter. The
 # comparator stands in a column on the far right, the pair over its mirror, then the load, the
 # second stage with the bias, and the output inverters on top.
 proc neuron_layout::floorplan {} {
-    variable built
     set gap 3.0
     place ota 0.0 0.0
-    lassign [dict get $built ota bbox] - - ota_right
+    lassign [dict get $block::built ota bbox] - - ota_right
     set left [expr {$ota_right + $gap}]
     lassign [put cint $left 0.0] cint_right cint_top
 
@@ -271,24 +142,6 @@ proc neuron_layout::floorplan {} {
     lassign [put load $left [expr {$pair_top + $gap}]] - load_top
     lassign [put_row {stage_p bias_p} $left [expr {$load_top + $gap}] $gap] - stage_top
     put_row {out_n out_p} $left [expr {$stage_top + $gap}] $gap
-}
-
-# A point on port PORT of NAME at X, on the middle of the track; X must lie on the port
-proc neuron_layout::on {name port x} {
-    lassign [port $name $port] layer x1 y1 x2 y2
-    if {$x < $x1 || $x > $x2} { error "neuron layout: x = $x is off $name's $port ($x1 to $x2)" }
-    return [list $layer [snap $x] [snap [expr {($y1 + $y2) / 2.0}]]]
-}
-
-# A point D below the bottom side of ring port PORT of NAME at X, joined to it by metal1: a
-# via stack on the ring itself would crowd the cell's own metal1 inside the ring.
-proc neuron_layout::under {name port x {d 1.0}} {
-    lassign [on $name $port $x] layer x y
-    lassign [port $name $port] - x1 y1 x2 y2
-    set w [expr {$y2 - $y1}]
-    set yb [snap [expr {$y1 - $d}]]
-    hyaprim::route::wire m1 $x $y $x $yb [expr {max($w, [hyaprim::rule m1_w])}]
-    return [list m1 $x $yb]
 }
 
 # Wires: horizontal runs on metal3, vertical on metal4, each net its own lines. The access

@@ -1,36 +1,35 @@
 # OTA layout from the primitives
 
-namespace eval layout {
+source [file join [file dirname [info script]] .. common block.tcl]
+
+namespace eval ota_layout {
     variable cell hp_ota
-    # Subcell origins, and each subcell's build result (bbox and ports)
-    variable at {}
-    variable built {}
-    variable magic_layer {metal1 m1 metal2 m2 metal3 m3 metal4 m4}
+    namespace import ::block::*
 }
 
 # Sizes as the schematic reads them
-proc layout::sizes {path} {
+proc ota_layout::sizes {path} {
     if {![file readable $path]} { error "layout: cannot read $path" }
-    namespace eval ::layout::read [list source $path]
-    if {![info exists ::layout::read::hp_ota_sizes]} { error "layout: $path sets no hp_ota_sizes" }
-    return $::layout::read::hp_ota_sizes
+    namespace eval ::ota_layout::read [list source $path]
+    if {![info exists ::ota_layout::read::hp_ota_sizes]} { error "layout: $path sets no hp_ota_sizes" }
+    return $::ota_layout::read::hp_ota_sizes
 }
 
 # Fingers of a device of M fingers in units of two: a finger of w/2 twice when M is odd, so
 # every row ends on its source.
-proc layout::fingers {dev} {
+proc ota_layout::fingers {dev} {
     set m [dict get $dev m]
     if {$m % 2} { return [list [expr {[dict get $dev w] / 2.0}] [expr {2 * $m}]] }
     return [list [dict get $dev w] $m]
 }
 
 # A row of COUNT fingers of one letter, a dummy at each end
-proc layout::row {count} {
+proc ota_layout::row {count} {
     return "d[string repeat A $count]d"
 }
 
 # Every device group: name, primitive, parameters
-proc layout::groups {s} {
+proc ota_layout::groups {s} {
     foreach k {M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 RB RZ CC} {
         if {![dict exists $s $k]} { error "layout: the sizes have no $k" }
     }
@@ -89,125 +88,32 @@ proc layout::groups {s} {
     return $g
 }
 
-# Place subcell NAME with its origin at (X, Y); getcell puts the bbox's lower left at the box's.
-proc layout::place {name x y} {
-    variable at
-    variable built
-    variable cell
-    lassign [dict get $built $name bbox] x1 y1
-    box values [expr {$x + $x1}]um [expr {$y + $y1}]um [expr {$x + $x1}]um [expr {$y + $y1}]um
-    getcell ${cell}_$name
-    dict set at $name [list $x $y]
-}
-
-# Port PORT of placed subcell NAME: {layer x1 y1 x2 y2} in the top cell
-proc layout::port {name port} {
-    variable at
-    variable built
-    variable magic_layer
-    lassign [dict get $at $name] x y
-    foreach p [dict get $built $name ports] {
-        lassign $p n layer bx
-        if {$n ne $port} continue
-        lassign $bx x1 y1 x2 y2
-        return [list [dict get $magic_layer $layer] [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
-    }
-    error "layout: $name has no port $port"
-}
-
-proc layout::snap {v} {
-    return [hyaprim::draw::ongrid $v]
-}
-
-# A net: each pin is stacked up to metal4 and dropped on a metal4 line to the metal3 trunk at
-# TRUNK; PINS are {layer x y}. The trunk spans the pins' x. A pin given as {m4 x y} or
-# {m3 x y} is reached without a stack below it.
-proc layout::net {trunk pins {width 0.5}} {
-    set xs {}
-    foreach p $pins {
-        lassign $p layer x y
-        if {$layer ne "m4"} { hyaprim::route::stack $x $y $layer m4 }
-        if {abs($y - $trunk) > 1e-6} { hyaprim::route::wire m4 $x $y $x $trunk $width }
-        hyaprim::route::stack $x $trunk m3 m4
-        lappend xs $x
-    }
-    set xs [lsort -real $xs]
-    if {[lindex $xs 0] < [lindex $xs end]} {
-        hyaprim::route::wire m3 [lindex $xs 0] $trunk [lindex $xs end] $trunk $width
-    }
-}
-
-# Label NAME on a metal4 box at (X, Y); INDEX > 0 makes it that port of the cell
-proc layout::tag {name x y index} {
-    set h 0.25
-    set b [hyaprim::draw::rect metal4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
-    if {$index > 0} {
-        hyaprim::draw::label_port $name metal4 $b $index
-    } else {
-        lassign $b x1 y1 x2 y2
-        box values ${x1}um ${y1}um ${x2}um ${y2}um
-        # Magic knows its commands only by their bare names, so the call is made from the global level.
-        uplevel #0 [list label $name c metal4]
-        select clear
-    }
-}
-
 # Build the subcells and the top cell into DIR/mag
-proc layout::build {sizes_file dir} {
-    variable built
-    variable at
+proc ota_layout::build {sizes_file dir} {
     variable cell
-    set built {}
-    set at {}
+    block::start $cell
     foreach {name prim params} [groups [sizes $sizes_file]] {
-        dict set built $name [hyaprim::build $prim ${cell}_$name $params $dir]
+        block::build_cell $name $prim $params $dir
     }
     set magdir [file normalize [file join $dir mag]]
-    set mag [file join $magdir $cell.mag]
-    file delete $mag
-    if {$cell in [cellname list allcells]} {
-        load ${cell}_pmir
-        cellname delete $cell
-    }
-    cellname create $cell
-    load $cell
     addpath $magdir
-    floorplan
-    wiring
-    select clear
-    set here [pwd]
-    cd $magdir
-    save $cell
-    cd $here
-    if {![file isfile $mag]} { error "layout: Magic did not write $mag" }
+    block::finish $magdir { floorplan; wiring }
     puts "built $cell (layout): [file join $dir mag $cell.mag]"
 }
 
 # Width, height and the x of a port's middle, of subcell NAME before placing
-proc layout::size {name} {
-    variable built
-    lassign [dict get $built $name bbox] x1 y1 x2 y2
+proc ota_layout::size {name} {
+    lassign [dict get $block::built $name bbox] x1 y1 x2 y2
     return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
-proc layout::middle {name port} {
-    variable built
-    foreach p [dict get $built $name ports] {
-        lassign $p n layer bx
-        if {$n eq $port} { return [expr {([lindex $bx 0] + [lindex $bx 2]) / 2.0}] }
-    }
-    error "layout: $name has no port $port"
+proc ota_layout::middle {name port} {
+    if {![dict exists $block::built $name ports $port]} { error "layout: $name has no port $port" }
+    lassign [dict get $block::built $name ports $port] - x1 y1 x2
+    return [expr {($x1 + $x2) / 2.0}]
 }
 
-# Place NAME with its bbox's lower left at (LEFT, BOTTOM); returns its top and right
-proc layout::put {name left bottom} {
-    variable built
-    lassign [dict get $built $name bbox] x1 y1 x2 y2
-    place $name [snap [expr {$left - $x1}]] [snap [expr {$bottom - $y1}]]
-    return [list [expr {$left + $x2 - $x1}] [expr {$bottom + $y2 - $y1}]]
-}
-proc layout::put_centred {name port axis bottom} {
-    variable built
-    lassign [dict get $built $name bbox] x1 y1 x2 y2
+proc ota_layout::put_centred {name port axis bottom} {
+    lassign [dict get $block::built $name bbox] x1 y1 x2 y2
     set x [snap [expr {$axis - [middle $name $port]}]]
     place $name $x [snap [expr {$bottom - $y1}]]
     return [list [expr {$x + $x1}] [expr {$bottom + $y2 - $y1}] [expr {$x + $x2}]]
@@ -215,7 +121,7 @@ proc layout::put_centred {name port axis bottom} {
 
 # Rows up the axis: load, cascodes, pair, PMOS mirror; bias on the left, second stage and Cc
 # on the right.
-proc layout::floorplan {} {
+proc ota_layout::floorplan {} {
     set gap 3.0
     set axis 0.0
     lassign [put_centred load S $axis 0.0] load_left load_top load_right
@@ -242,27 +148,9 @@ proc layout::floorplan {} {
     put cc [expr {$pair_right + $gap}] [expr {$casc_top + $gap}]
 }
 
-# A point on port PORT of NAME at X, on the middle of the track; X must lie on the port
-proc layout::on {name port x} {
-    lassign [port $name $port] layer x1 y1 x2 y2
-    if {$x < $x1 || $x > $x2} { error "layout: x = $x is off $name's $port ($x1 to $x2)" }
-    return [list $layer [snap $x] [snap [expr {($y1 + $y2) / 2.0}]]]
-}
-
-# A point D below the bottom side of ring port PORT of NAME at X, joined to it by metal1: a
-# via stack on the ring itself would crowd the cell's own metal1 inside the ring.
-proc layout::under {name port x {d 1.0}} {
-    lassign [on $name $port $x] layer x y
-    lassign [port $name $port] - x1 y1 x2 y2
-    set w [expr {$y2 - $y1}]
-    set yb [snap [expr {$y1 - $d}]]
-    hyaprim::route::wire m1 $x $y $x $yb [expr {max($w, [hyaprim::rule m1_w])}]
-    return [list m1 $x $yb]
-}
-
 # Wires: horizontal runs on metal3, vertical on metal4, each net its own lines. The access
 # points were laid out so that no net's stack falls on another net's line.
-proc layout::wiring {} {
+proc ota_layout::wiring {} {
     set p 1.0
     # supplies
     net -2.0 [list [under load B -21.0] [on load S -19.0] [under m11 B -12.0] [under m12 B 12.0] \

@@ -12,7 +12,7 @@ cd "$(dirname "$0")/.."
 netlist=""
 case "${1:-design}" in
     design)
-        files=(hyaprim/*.tcl ota/layout.tcl scripts/build_layout.tcl benches/ota_*.sp benches/servo.sp
+        files=(hyaprim/*.tcl ota/layout.tcl common/block.tcl scripts/build_block.tcl benches/ota_*.sp benches/servo.sp
                benches/window.ctl benches/ota.toml signoff/ota.limits.toml)
         netlist=$(mktemp)
         trap 'rm -f "$netlist"' EXIT

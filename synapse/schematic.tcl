@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] .. common devices.tcl]
 
 namespace eval synapse {
-    variable devices {mirror cascode driver inv_n inv_p}
+    variable devices {mirror cascode driver inv_n inv_p decap}
 }
 
 # The device line of sizes entry KIND, with the diffusion of its finger row
@@ -40,6 +40,10 @@ proc synapse::netlist {sizes} {
     # SPKB
     lappend l [dev $s INVN inv_n SPKB SPK VSS VSS]
     lappend l [dev $s INVP inv_p SPKB SPK VDD VDD]
+
+    # IW's decoupling, which holds the node at IW = 0 against SPK's edges
+    set c [dict get $s decap]
+    lappend l [devices::mim DECAP IW VSS [dict get $c w] [dict get $c l] [expr {[dict get $c rows] * [dict get $c cols]}]]
     lappend l ".ends hp_synapse"
     return "[join $l \n]\n"
 }

@@ -465,14 +465,14 @@ test guardring-res-no-body "a resistor cell without its BODY label: its B, a res
     }]
 } -match glob -result {guardring BROKEN gr_res_no_body ptap@*: port B is not on the ring's metal1: its label on metal1 at (*) um}
 
-# The flattened OTA, written by make layout with build/ring_layouts.txt, which names it and
+# The flattened OTA, written by make layout with build/ring_ota.txt, which names it and
 # every subcell of the OTA drawn with a ring. Its rings carry the subcells' body labels.
 set gr_flat [file join $::hp_root build mag hp_ota_flat.mag]
 proc gr_ota_ringed {} {
-    set fh [open [file join $::hp_root build ring_layouts.txt]]
+    set fh [open [file join $::hp_root build ring_ota.txt]]
     set cells [split [string trim [read $fh]] \n]
     close $fh
-    if {"hp_ota_flat" ni $cells} { error "build/ring_layouts.txt does not name hp_ota_flat" }
+    if {"hp_ota_flat" ni $cells} { error "build/ring_ota.txt does not name hp_ota_flat" }
     return [lsearch -all -inline -not -exact $cells hp_ota_flat]
 }
 test guardring-ota-flat "the flattened OTA: one ring a ringed subcell, all ok, every device ringed" -body {

@@ -5,7 +5,7 @@ namespace eval ::layoutsizes [list source [file join $::hp_root ota sizes.tcl]]
 set lsizes $::layoutsizes::hp_ota_sizes
 
 proc layout_group {name} {
-    foreach {n prim params} [layout::groups $::lsizes] {
+    foreach {n prim params} [ota_layout::groups $::lsizes] {
         if {$n eq $name} { return [list $prim $params] }
     }
     error "no group $name"
@@ -14,10 +14,10 @@ proc layout_group {name} {
 # Device groups from the sizes
 test layout-groups-cover "every device of the sizes is in a group that the primitives accept" -body {
     set bad {}
-    foreach {name prim params} [layout::groups $lsizes] {
+    foreach {name prim params} [ota_layout::groups $lsizes] {
         if {[catch {hyaprim::checked $prim $params} err]} { lappend bad "$name: $err" }
     }
-    list [llength [layout::groups $lsizes]] $bad
+    list [llength [ota_layout::groups $lsizes]] $bad
 } -result {33 {}}
 test layout-pmir-units "the PMOS mirror holds M8, M5 and M7 in units of two half-width fingers" -body {
     lassign [layout_group pmir] prim p
@@ -29,21 +29,21 @@ test layout-load-centroid "the load's row holds M3 and M4 finger for finger, sym
     list [regexp -all A $f] [regexp -all B $f] [expr {$f eq [string reverse $f]}]
 } -result {8 8 1}
 test layout-odd-fingers "a device of odd fingers is drawn as twice the fingers at half the width" -body {
-    layout::fingers {type p w 9.6 l 0.6 m 1}
+    ota_layout::fingers {type p w 9.6 l 0.6 m 1}
 } -result {4.8 2}
 test layout-even-fingers "a device of even fingers keeps them" -body {
-    layout::fingers {type n w 4 l 1 m 4}
+    ota_layout::fingers {type n w 4 l 1 m 4}
 } -result {4 4}
 test layout-unmatched-pair "a pair whose sides differ is refused" -body {
     set s [dict replace $lsizes M2 [dict replace [dict get $lsizes M2] w 4]]
-    list [catch {layout::groups $s} err] [string match "*M1 and M2 differ in w*" $err]
+    list [catch {ota_layout::groups $s} err] [string match "*M1 and M2 differ in w*" $err]
 } -result {1 1}
 test layout-missing-device "sizes without Cc are refused" -body {
-    list [catch {layout::groups [dict remove $lsizes CC]} err] [string match "*no CC*" $err]
+    list [catch {ota_layout::groups [dict remove $lsizes CC]} err] [string match "*no CC*" $err]
 } -result {1 1}
 test layout-cc-square "a Cc of units that make no square array is refused" -body {
     set s [dict replace $lsizes CC [dict replace [dict get $lsizes CC] units 12]]
-    list [catch {layout::groups $s} err] [string match "*not a square array*" $err]
+    list [catch {ota_layout::groups $s} err] [string match "*not a square array*" $err]
 } -result {1 1}
 
 # The built top cell: its ports in the schematic's order, its inner nets labelled

@@ -1,4 +1,4 @@
-* make model-fit, signoff 1.6c, design 7990b7f5a6180dfc, model 6034750ccd25a557
+* make model-fit, signoff 1.6c, design 4869a253b5267af5, model 6034750ccd25a557
 * hp_ota model parameters, fitted by views/fit.py
 
 * tt: tail drops 10 % at 1.3871 V; exponents from ac at 1.087, 1.187, 1.987, 2.087 V

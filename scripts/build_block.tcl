@@ -1,17 +1,21 @@
-# Build the OTA layout
+# Build a block's layout
 
-# build/mag/hp_ota_flat.mag is a flattened copy of the top cell. build/ring_layouts.txt names it
-# and every subcell drawn with a guard ring, for make check-guardrings.
+# BLOCK names the block's folder, whose layout.tcl and sizes.tcl are read. build/mag holds the
+# block's cells and a flattened copy of its top cell, and build/ring_BLOCK.txt names the copy and
+# every subcell drawn with a guard ring, for make check-guardrings.
 if {[catch {
+    if {![info exists ::env(BLOCK)] || $::env(BLOCK) eq ""} { error "BLOCK is not set" }
+    set block $::env(BLOCK)
     lappend auto_path [file normalize hyaprim]
     package require hyaprim
-    source ota/layout.tcl
-    set top $layout::cell
+    source $block/layout.tcl
+    set space ::${block}_layout
+    set top [set ${space}::cell]
     set flat ${top}_flat
     set magdir build/mag
-    set list build/ring_layouts.txt
+    set list build/ring_$block.txt
     file delete [file join $magdir $flat.mag] $list
-    layout::build ota/sizes.tcl build
+    ${space}::build $block/sizes.tcl build
 
     # flattened copy, the top cell's file left as saved
     set fh [open [file join $magdir $top.mag]]; set saved [read $fh]; close $fh
@@ -29,7 +33,7 @@ if {[catch {
 
     # cells for the guard-ring check
     set ringed [list $flat]
-    foreach {name prim params} [layout::groups [layout::sizes ota/sizes.tcl]] {
+    foreach {name prim params} [${space}::groups [${space}::sizes $block/sizes.tcl]] {
         set p [hyaprim::checked $prim $params]
         if {[dict exists $p ring] && [dict get $p ring] eq "1"} { lappend ringed ${top}_$name }
     }
@@ -38,7 +42,7 @@ if {[catch {
     close $fh
     puts "listed [llength $ringed] cells with guard rings: $list"
 } err]} {
-    puts stderr "build_layout: $err"
+    puts stderr "build_block: $err"
     exit 1
 }
 quit -noprompt

@@ -61,8 +61,15 @@ the step's.
 | after the repair | 364f9b9 | all 8 | 760 s | 12 min 40 s |
 | after the repair | 364f9b9 | 2, `taskset -c 0,1` | 1515 s | 25 min 15 s |
 | with the model's repair | 2930927 | 2, `taskset -c 0,1` | 1542 s | 25 min 42 s |
+| with the synapse's schematic | bb11083 | 2, `taskset -c 0,1` | 1793 s | 29 min 56 s |
+| with the synapse's schematic | bb11083 | 4, `taskset -c 2-5` | 1163 s | 19 min 25 s |
 
-Each run was a clean clone with an empty HOME, on 2026-12-26. The runs after the repair had no
+Each run was a clean clone with an empty HOME, on 2026-12-26. The two runs of bb11083 ran at
+the same time, while other design runs used the machine's remaining cores, so both are slower
+than the machine allows: in the 2-core run the OTA's sign-off took 367 s against 333 s in the
+run of 364f9b9, and the Tcl tests 684 s against 587 s. Their commit's parent, 7f13cdf, failed
+both runs at its first sign-off that ended open, since the time table did not read an open
+check then. The runs after the repair had no
 other run on the machine, but for a few fits of about a second each on other cores during the run
 of 2930927. During the run before the repair, other runs used the machine's other
 six cores, and its clone had the lock's three new limits files copied in, as its commit predates

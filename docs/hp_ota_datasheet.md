@@ -87,7 +87,7 @@ under the last column's level where the bandwidth and the slew rate matter.
 ## Post-layout margins
 
 The extracted layout's worst value against the schematic's, at 18 corners.
-Run: `make schematic-figures`, signoff 1.6c, design 7990b7f5a6180dfc.
+Run: `make schematic-figures`, signoff 1.6c, design 4869a253b5267af5.
 
 | row | limit | extracted, worst | at | margin | schematic, worst | at | margin | margin taken by the layout |
 |---|---|---|---|---|---|---|---|---|
@@ -104,7 +104,7 @@ Run: `make schematic-figures`, signoff 1.6c, design 7990b7f5a6180dfc.
 
 The binding rows at the crossings of the specification's ranges ("Crossings of the OTA's
 ranges"). The specification holds at 3.3 V only, so a row missed at 3.0 V is written as such.
-Run: `make crossings`, signoff 1.6c, design 7990b7f5a6180dfc.
+Run: `make crossings`, signoff 1.6c, design 4869a253b5267af5.
 
 | crossing | corner | VDD | gain, dB | gbw, MHz | phase_margin, deg | slew_rise, V/us | slew_fall, V/us | supply_current, uA | swing_low, V | swing_high, V |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -126,7 +126,7 @@ Run: `make crossings`, signoff 1.6c, design 7990b7f5a6180dfc.
 
 Input offset over 300 fixed-seed samples at tt: mean -0.1102 mV, sigma
 1.87 mV, from -4.91 to 6.325 mV.
-Run: `make mc N=300`, signoff 1.6c, design 7990b7f5a6180dfc.
+Run: `make mc N=300`, signoff 1.6c, design 4869a253b5267af5.
 
 ![offset histogram](datasheet/offset.png)
 
@@ -155,7 +155,7 @@ that the side-by-side test holds: the starved cases at tt and at the corner of t
 input range, and the open-loop gain at each output level inside the 6 dB window and the 2 Vpp
 follower's THD at 10 kHz at tt and at the two corners where the model differs most. 4 of
 47 cases lie outside their limit.
-Run: tests/model.test in make test, cards of `make model-fit`, signoff 1.6c, design 7990b7f5a6180dfc, model 6034750ccd25a557.
+Run: tests/model.test in make test, cards of `make model-fit`, signoff 1.6c, design 4869a253b5267af5, model 6034750ccd25a557.
 
 | corner | case | model | extracted OTA | error | limit | within |
 |---|---|---|---|---|---|---|

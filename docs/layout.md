@@ -2,7 +2,8 @@
 
 `make layout` draws the OTA from the primitives' cells. The script `ota/layout.tcl` reads
 `ota/sizes.tcl`, builds one cell for each device group with `hyaprim::build`, places them in the
-top cell `hp_ota` and wires them with `route` alone. It writes `build/mag/hp_ota.mag`, its
+top cell `hp_ota` and wires them with `route` alone, through the placing and routing helpers that
+every block shares (`common/block.tcl`). It writes `build/mag/hp_ota.mag`, its
 subcells `build/mag/hp_ota_*.mag`, and a flattened copy `build/mag/hp_ota_flat.mag` for the
 guard-ring check. `make` and `make test` include it. In the flattened copy each ring must
 carry on its metal1 the body label of the instance it surrounds, the one whose other labels lie
@@ -44,7 +45,7 @@ Cc's bottom plate is joined by a 2 um wide metal3 stub, and the OUT wire under C
 The access points of the wiring are coordinates that fit the adopted sizes. A port that no
 longer holds its point makes `make layout` stop with an error that names the subcell, the port
 and the coordinate. Other moves show in DRC and LVS. New sizes therefore need the points in
-`layout::wiring` placed again.
+`ota_layout::wiring` placed again.
 
 `make picture` draws the layout from the GDS of the last sign-off into `build/hp_ota.png`.
 The pair and the load are centred on the axis, and M11 and M12 mirror each other about it. The wiring is not symmetric: D1 turns left to M11 and the load's gates,

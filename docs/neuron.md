@@ -159,7 +159,8 @@ integrator's capacitor. The dead time is 1 / f_high - Cint dV / 500 nA with them
 | ss_hot_rchigh | 95.91 | 96.52 | 0.507 | 0.491 | 1.705 | 163.5 | 2.442 | 2.427 | 256 | 216 |
 
 The wiring between VMEM and SYN adds about 23 fF to Cint, and the dead time grows by 17 to 40
-ns. At tt, f_low on the schematic is 1.9593 kHz against 1.9603 kHz for I / (Cint dV) with Cint
+ns. The rate bench at the crossings of the ranges, outside the 18 corners, is in "Crossings of
+the specification's ranges": the span is 94.99 at the least there. At tt, f_low on the schematic is 1.9593 kHz against 1.9603 kHz for I / (Cint dV) with Cint
 from a separate run of the kit's MiM model (tests/neuron.test, neuron-rate-low-hand).
 
 In `bash .ci/run` on a clean clone of commit 78576c7, pinned to 2 cores with no other run on
