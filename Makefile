@@ -17,9 +17,11 @@ NEURON_MAG := build/mag/hp_neuron.mag
 NEURON_NET := build/spice/hp_neuron.spice
 SYNAPSE_NET := build/spice/hp_synapse.spice
 SYNAPSE_MAG := build/mag/hp_synapse.mag
+UNIT_NET := build/spice/hp_unit.spice
+UNIT_MAG := build/mag/hp_unit.mag
 BLOCK_LIB := common/block.tcl common/devices.tcl scripts/build_block.tcl
 CONTROLLER := build/controller/controller.so build/controller/controller_nopor.so
-CONFIGS  := prims ota neuron synapse
+CONFIGS  := prims ota neuron synapse unit
 BENCHES  := $(basename $(notdir $(wildcard benches/ota_*.sp)))
 VIEWS    := build/views/hp_ota.lef build/views/hp_ota.sym build/views/hp_ota.osdi build/views/hp_ota_models.spice
 PYTHON   ?= python3
@@ -38,15 +40,16 @@ TESTS_A := $(notdir $(wildcard tests/bench*.test)) ota_benches.test ota_offset.t
            ota_slew.test ota_swing.test ota_thd.test
 TESTS_B  = $(filter-out $(TESTS_A),$(notdir $(wildcard tests/*.test)))
 
-.PHONY: all build layout neuron-layout synapse-layout views model-fit controller crossings schematic-figures datasheet datasheet-check test test-steps unit pytest check-guardrings signoff signoff-rc picture bench-times mc pm-split gmid sizing sizes-check schematic clean help FORCE
+.PHONY: all build layout neuron-layout synapse-layout unit-layout row-timing views model-fit controller crossings schematic-figures datasheet datasheet-check test test-steps unit pytest check-guardrings signoff signoff-rc picture bench-times mc pm-split gmid sizing sizes-check schematic clean help FORCE
 
 all: build
 
 help:
-	@echo "make build    draw every cell of cells/prims.tcl (build/mag/CELL.mag, build/spice/CELL.spice), the OTA's and the neuron's layouts and the schematics of the OTA, the neuron and the synapse"
+	@echo "make build    draw every cell of cells/prims.tcl (build/mag/CELL.mag, build/spice/CELL.spice), and the schematics and layouts of the OTA, the neuron, the synapse and the row's unit"
 	@echo "make layout   the OTA's layout alone: build/mag/hp_ota.mag and its subcells"
 	@echo "make neuron-layout  the neuron's layout alone: build/mag/hp_neuron.mag and its subcells, placing the built hp_ota"
 	@echo "make synapse-layout  the synapse's layout alone: build/mag/hp_synapse.mag and its subcells"
+	@echo "make unit-layout  the row's unit alone: build/mag/hp_unit.mag, placing the built neuron and synapse"
 	@echo "make controller  the neuron's reset controller for d_cosim: build/controller/controller.so and controller_nopor.so (no power-up pulse)"
 	@echo "make unit     the Tcl tests in two Magic processes, after make signoff, whose results some read; closing with every listed miss held to a test"
 	@echo "make pytest   the Python tests of the model's fit"
@@ -54,11 +57,12 @@ help:
 	@echo "make model-fit  fit the model's parameters to the extracted OTA: views/hp_ota_models.spice, stamped with signoff's version and the digests"
 	@echo "make crossings  the OTA's ac, loop, supply, slew and swing benches at the crossings of its ranges: docs/results/crossings.csv and a table"
 	@echo "make check-guardrings  the guard-ring geometry check on every cell built with a ring, and on the flattened OTA, neuron and synapse"
-	@echo "make signoff  signoff run on signoff/prims.toml, ota.toml, neuron.toml and synapse.toml, each with its time, then signoff/pending"
+	@echo "make signoff  signoff run on signoff/prims.toml, ota.toml, neuron.toml, synapse.toml and unit.toml, each with its time, then signoff/pending"
 	@echo "make signoff-rc  signoff run on signoff/ota.toml with wire resistance extracted too (about 20 minutes on 8 cores)"
 	@echo "make picture  build/hp_ota.png from the GDS of the last OTA sign-off (KLayout's Python)"
 	@echo "make bench-times  each OTA bench once at ss_cold on one core, timed (the table in docs/benches.md)"
 	@echo "make mc N=300  every mismatch row of the OTA and the primitives over N samples at tt; the OTA's samples in docs/results/mc.csv"
+	@echo "make row-timing  sixteen extracted units from VREF to the first FIRE at 50 nA, timed on one core and on four"
 	@echo "make pm-split  the phase margin's spread at ss_hot_rclow split by device group, SPLIT_N samples (100) on the schematic"
 	@echo "make gmid     gm/Id tables of the 3.3 V nfet and pfet at tt, ss and ff: build/gmid/CORNER/TYPE_lL.csv"
 	@echo "make sizing   size the OTA: ota/sizes.tcl, build/spice/hp_ota.spice, the OTA benches through signoff at every corner"
@@ -70,7 +74,7 @@ help:
 	@echo "make test     build, views, controller, pytest, check-guardrings, sizes-check, signoff, unit, datasheet-check, then the time table"
 	@echo "make clean    remove build/"
 
-build: $(STAMP) $(OTA_NET) $(OTA_MAG) $(NEURON_NET) $(NEURON_MAG) $(SYNAPSE_NET) $(SYNAPSE_MAG)
+build: $(STAMP) $(OTA_NET) $(OTA_MAG) $(NEURON_NET) $(NEURON_MAG) $(SYNAPSE_NET) $(SYNAPSE_MAG) $(UNIT_NET) $(UNIT_MAG)
 
 layout: $(OTA_MAG)
 
@@ -92,6 +96,13 @@ $(SYNAPSE_MAG): $(LIB) synapse/layout.tcl synapse/sizes.tcl $(BLOCK_LIB)
 	@mkdir -p build
 	BLOCK=synapse $(MAGIC) scripts/build_block.tcl </dev/null > build/build_synapse_layout.log 2>&1 || { cat build/build_synapse_layout.log; exit 1; }
 	@grep '^built ' build/build_synapse_layout.log
+
+unit-layout: $(UNIT_MAG)
+
+$(UNIT_MAG): unit/layout.tcl $(BLOCK_LIB) $(NEURON_MAG) $(SYNAPSE_MAG)
+	@mkdir -p build
+	BLOCK=unit $(MAGIC) scripts/build_block.tcl </dev/null > build/build_unit_layout.log 2>&1 || { cat build/build_unit_layout.log; exit 1; }
+	@grep '^built ' build/build_unit_layout.log
 
 views: $(VIEWS)
 
@@ -147,6 +158,9 @@ $(NEURON_NET): neuron/sizes.tcl neuron/schematic.tcl common/devices.tcl $(OTA_NE
 
 $(SYNAPSE_NET): synapse/sizes.tcl synapse/schematic.tcl common/devices.tcl
 	$(TCLSH) synapse/schematic.tcl synapse/sizes.tcl $@
+
+$(UNIT_NET): unit/schematic.tcl common/devices.tcl $(NEURON_NET) $(SYNAPSE_NET)
+	$(TCLSH) unit/schematic.tcl $(NEURON_NET) $(SYNAPSE_NET) $@
 
 # The neuron's reset controller for d_cosim, and a copy with no power-up pulse. vlnggen writes
 # NAME.so and NAME_obj_dir into the folder it runs in and exits 0 on a failed build, so each
@@ -259,6 +273,11 @@ mc:
 SPLIT_N ?= 100
 pm-split: $(OTA_NET)
 	$(TCLSH) ota/pm_split.tcl $(OTA_NET) ss_hot_rclow $(SPLIT_N) build/pm_split $(JOBS)
+
+# The row's cost: one transient of sixteen extracted units from the last unit sign-off, from VREF
+# to the first FIRE at 50 nA, on one core and on four. A design command, not run by make test.
+row-timing:
+	$(TCLSH) unit/row_timing.tcl build/signoff/unit/netlists/hp_unit.spice build/row-timing
 
 # gm/Id tables for sizing, at the corners of the locked OTA limits named here.
 gmid:

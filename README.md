@@ -4,8 +4,9 @@ hyaprim is a Magic Tcl library of SKY130 3.3 V layout primitives. Every primitiv
 from paint, and no kit cell or kit-generated device is placed. The transistors are the kit's
 g5v0d10v5 devices. The analog cells of the project are built only from these primitives. The
 first is a two-stage Miller OTA, and the second an integrate-and-fire neuron built round it. Both
-are signed off after extraction, and so is the third, a current-mode synapse. A 4 x 4 row of
-neurons with their synapses and a 5 V version of the OTA are the open work.
+are signed off after extraction, and so are the third, a current-mode synapse, and the row's
+unit, one neuron with one synapse drawn as a tile. A 4 x 4 row of those tiles and a 5 V version
+of the OTA are the open work.
 
 The primitives are a finger row (`fetrow`), an interdigitated current mirror (`mirror`), a
 common-centroid differential pair (`diffpair`), a MiM capacitor array (`mimcap`), a p+ poly
@@ -441,15 +442,16 @@ These commands build and sign off the project's own cells, from the project's ro
    It also writes the neuron's schematic `build/spice/hp_neuron.spice` from `neuron/sizes.tcl`
    and its layout `build/mag/hp_neuron.mag` (`make neuron-layout` alone), and the synapse's
    schematic `build/spice/hp_synapse.spice` from `synapse/sizes.tcl` and its layout
-   `build/mag/hp_synapse.mag` (`make synapse-layout` alone).
+   `build/mag/hp_synapse.mag` (`make synapse-layout` alone), and the row's unit's schematic
+   `build/spice/hp_unit.spice` and tile `build/mag/hp_unit.mag` (`make unit-layout` alone).
    `make views` writes the OTA's views into `build/views/`, and `make controller` builds the
    neuron's reset controller into `build/controller/` ("The integrate-and-fire neuron").
 2. `make test` runs every test and every sign-off. It writes the views and the controller, then
    runs the Python tests (`make pytest`), the guard-ring check on every cell built with a ring
    and on the flattened OTA, neuron and synapse (`make check-guardrings`), and the check that
    `ota/sizes.tcl` equals a fresh build from the relations (`make sizes-check`). Then it runs
-   `signoff run` whole on `signoff/prims.toml`, `signoff/ota.toml`, `signoff/neuron.toml` and
-   `signoff/synapse.toml`, and prints `signoff/pending`. A configuration that ends `SIGNOFF FAIL` or `SIGNOFF ERROR`
+   `signoff run` whole on `signoff/prims.toml`, `signoff/ota.toml`, `signoff/neuron.toml`,
+   `signoff/synapse.toml` and `signoff/unit.toml`, and prints `signoff/pending`. A configuration that ends `SIGNOFF FAIL` or `SIGNOFF ERROR`
    fails the target. `SIGNOFF OPEN`, where every failure stands in `signoff/pending`, does not.
    After the sign-off come the Tcl tests (`make unit`, tcltest in Magic's interpreter), some of
    which read the sign-off's results, and the datasheet check (`make datasheet-check`).
@@ -512,15 +514,16 @@ CI runs `bash .ci/run`, which checks the tools below and the kit's files and run
 | `scripts/timed.sh`, `scripts/time_table.py` | time each step of `make test` into `build/times.txt`, and print the time table |
 | `common/` | what every block shares: `spice.tcl` (one ngspice run a folder and the figures it prints), `corners.tcl` (the corners of a limits file and the kit's models for each), `kit.tcl` (the kit's passive sheet values), `limits.tcl` (the binding rows of a limits file), `devices.tcl` (the device lines of the schematics and the sizes files), `block.tcl` (placing built cells and routing them into a block's layout), `crossings.toml` (the passives' crossing corners that each block's crossings study adds) |
 | `ota/` | the OTA's sizing: `sizing.tcl` (the script), `targets.tcl`, `relations.tcl` (the relations of "Design of Operational Transconductance Amplifier Using 0.35 um Technology", section III), `schematic.tcl`, `layout.tcl` (the layout from the primitives), `gmid.tcl`, and `sizes.tcl`, generated, the one source of sizes; `crossings.toml` and `crossings.tcl`, the crossings study (`make crossings`) |
-| `benches/` | `ota.toml`, the OTA's benches and layout for the configurations that include it; ngspice decks that signoff runs: `neuron_rate.sp` with its fit `neuron_rate.py`, `neuron_start.sp`, `neuron_reset.sp` and `neuron_supply.sp` for the neuron, `synapse_charge.sp` with its figures `synapse_charge.py` and `synapse_match.sp` for the synapse, `linearity.py` (the least-squares line and INL that both fits use), `prim_*.sp` for the primitives, `ota_*.sp` for the OTA, `window.ctl`, the 6 dB window search that the swing and icmr decks include, and `servo.sp`, the output servo that the open-loop decks include |
+| `benches/` | `ota.toml`, the OTA's benches and layout for the configurations that include it; ngspice decks that signoff runs: `neuron_rate.sp` with its fit `neuron_rate.py`, `neuron_start.sp`, `neuron_reset.sp` and `neuron_supply.sp` for the neuron, `synapse_charge.sp` with its figures `synapse_charge.py` and `synapse_match.sp` for the synapse, `unit_rate.sp` for the row's unit, `rate_controller.sp` and `rate.ctl` (the controller, counter and run over the currents that both rate benches include), `linearity.py` (the least-squares line and INL that both fits use), `prim_*.sp` for the primitives, `ota_*.sp` for the OTA, `window.ctl`, the 6 dB window search that the swing and icmr decks include, and `servo.sp`, the output servo that the open-loop decks include |
 | `checks/geometry.tcl` | reads Magic's extraction of a built cell: fingers, widths, centroids, a resistor's segments and their series chain |
 | `checks/guardring.tcl` | the guard-ring check. Each ring must be closed, with contacts and mcons at no more than the drawn pitch on every side, its li and metal1 loops closed over them, an n-tap ring inside n-well and a p-tap ring out of it, and the body port labelled on its metal1. Every transistor must sit inside a ring of its body's type and every poly resistor inside a p-tap ring. It prints `guardring ok` or `guardring BROKEN` a ring and exits non-zero on any fault. |
 | `neuron/` | the neuron: `sizes.tcl`, `schematic.tcl` (writes `build/spice/hp_neuron.spice`), `layout.tcl` (the layout from the primitives round the OTA's cell, built by `scripts/build_block.tcl`), `controller.v` (the reset controller, handed over with the block), `crossings.toml` (its crossings study) |
+| `unit/` | the row's unit: `schematic.tcl` (writes `build/spice/hp_unit.spice`), `layout.tcl` (the tile from the built neuron and synapse), `row_timing.tcl` (sixteen tiles timed, `make row-timing`) |
 | `synapse/` | the synapse: `sizes.tcl`, `schematic.tcl` (writes `build/spice/hp_synapse.spice`), `layout.tcl` (the layout from the primitives, built by `scripts/build_block.tcl`), `crossings.toml` (its crossings study) |
 | `views/` | the OTA's committed views `hp_ota.sym` and `hp_ota.lef` with their generators `symbol.tcl` and `lef.tcl`, the behavioural model `hp_ota.va` with its fit `fit.py`, the datasheet's writer `datasheet.py` and the result files' writer `results.py`, its parameter sets `hp_ota_models.spice` with their stamp check `cards.py`, its benches (`fit_bench.sp`, `step_bench.sp`, `follower_bench.sp`) and their configurations (`fit.toml` for the extracted OTA, `model.toml` for the model) |
-| `signoff/` | `prims.toml`, `ota.toml`, `neuron.toml`, `synapse.toml`, the specification's locked `*.limits.toml`, `pending` |
+| `signoff/` | `prims.toml`, `ota.toml`, `neuron.toml`, `synapse.toml`, `unit.toml`, the specification's locked `*.limits.toml`, `pending` |
 | `tests/` | tcltest files with their runner `all.tcl`, `signed.tcl` (the sign-off's results as the tests read them) and `misses.tcl`, the pytest files, `tests/cases` hand-written inputs, `tests/faults` planted-bug patches, `tests/misses.txt` listed misses |
-| `docs/` | "Review table" (`review.md`), "Design review: cases that held for the plan" (`review-cases.md`), "Design notes" (`design-notes.md`), "Primitive cells: signed-off figures" (`prims.md`), "Sizing of hp_ota, the two-stage Miller OTA" (`sizing.md`), "Benches of the OTA" (`benches.md`), "Layout of hp_ota" (`layout.md`), "Crossings of the specification's ranges" (`crossings.md`) with its result file `crossings.csv`, "Behavioural model of hp_ota" (`model.md`), "The integrate-and-fire neuron, hp_neuron" (`neuron.md`), "The current-mode synapse, hp_synapse" (`synapse.md`), "Continuous integration" (`ci.md`), "hp_ota datasheet" (`hp_ota_datasheet.md`, generated) with its plots in `datasheet/`, and the result files of the runs outside CI in `results/` |
+| `docs/` | "Review table" (`review.md`), "Design review: cases that held for the plan" (`review-cases.md`), "Design notes" (`design-notes.md`), "Primitive cells: signed-off figures" (`prims.md`), "Sizing of hp_ota, the two-stage Miller OTA" (`sizing.md`), "Benches of the OTA" (`benches.md`), "Layout of hp_ota" (`layout.md`), "Crossings of the specification's ranges" (`crossings.md`) with its result file `crossings.csv`, "Behavioural model of hp_ota" (`model.md`), "The integrate-and-fire neuron, hp_neuron" (`neuron.md`), "The current-mode synapse, hp_synapse" (`synapse.md`), "The row's unit, hp_unit" (`unit.md`), "Continuous integration" (`ci.md`), "hp_ota datasheet" (`hp_ota_datasheet.md`, generated) with its plots in `datasheet/`, and the result files of the runs outside CI in `results/` |
 | `.ci/run` | the CI script |
 | `build/` | everything generated, removed by `make clean` |
 
@@ -562,8 +565,12 @@ Built so far:
   (`synapse/layout.tcl`). On the extracted layout every row of its specification holds at 18
   corners and 30 mismatch samples, and `signoff run signoff/synapse.toml` ends `SIGNOFF PASS`
   with its three planted faults caught ("The current-mode synapse, hp_synapse").
+- The row's unit: the built neuron and synapse placed whole as a tile, joined on SYN, with
+  straps along its top and bottom (`unit/layout.tcl`). Driven through the synapse, the neuron
+  fires over the two decades at the unit's five corners, and `signoff run signoff/unit.toml`
+  ends `SIGNOFF PASS` with its planted fault caught ("The row's unit, hp_unit").
 
 Everything not built or not met yet stands in `signoff/pending`, which `make test` prints
 whole. The open items are four listed misses of the Verilog-A model and the later work: the
-row's unit of one neuron and one synapse, the 4 x 4 row and the 5 V output option,
+4 x 4 row and the 5 V output option,
 each with its rows of the locked limits.

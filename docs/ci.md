@@ -11,17 +11,17 @@ specification allows CI 60 minutes on a 2-core machine.
 
 | step | what it runs |
 |---|---|
-| build | every cell of `cells/prims.tcl`, the OTA's and the neuron's schematics and layouts, the synapse's schematic |
+| build | every cell of `cells/prims.tcl`, and the schematics and layouts of the OTA, the neuron, the synapse and the row's unit |
 | views | the OTA's LEF and symbol, the compiled Verilog-A model, and the committed model parameters once their stamp is checked |
 | controller | the neuron's reset controller for `d_cosim`, with and without its power-up pulse |
 | pytest | the Python tests |
 | check-guardrings | the guard-ring check on every cell drawn with a ring and on the flattened OTA and neuron |
 | sizes-check | `ota/sizes.tcl` against the relations |
-| signoff prims, signoff ota, signoff neuron, signoff synapse | `signoff run` whole on each configuration, then `signoff/pending` printed |
+| signoff prims, signoff ota, signoff neuron, signoff synapse, signoff unit | `signoff run` whole on each configuration, then `signoff/pending` printed |
 | Tcl tests | every `tests/*.test` in two Magic processes at once, then every listed miss held to a test that ran |
 | datasheet-check | the datasheet written again and its figures compared with `docs/hp_ota_datasheet.md` |
 
-The Tcl tests run after the sign-off because four of them read its results. `tests/model.test`
+The Tcl tests run after the sign-off because five of them read its results. `tests/model.test`
 takes the extracted OTA's ac, slew, swing, icmr and thd figures and its swing scans from the OTA's
 sign-off, which runs those benches at every corner, and runs the step, follower and starved ac
 cases on the netlist that the sign-off extracted. `tests/neuron.test` runs its start, reset and
@@ -29,7 +29,8 @@ supply benches on the neuron's extracted netlist, since the sign-off runs no ben
 uses, and takes the OTA's supply figure at tt from the OTA's sign-off.
 `tests/ota_pm_mismatch.test` runs its 300 samples on the OTA's extracted netlist.
 `tests/synapse.test` holds the synapse's charge, leak and pedestal from its sign-off against IW x
-T_SPK and the junctions' leakage by hand.
+T_SPK and the junctions' leakage by hand, and `tests/unit.test` the unit's end rates against the
+neuron's.
 `tests/signed.tcl` reads these results. It fails when the sign-off's folder or report is
 missing or garbled, when the run ended otherwise than PASS or OPEN, when a file that the report
 lists as an input has changed or gone since, and when a figure is missing, printed twice or not a
@@ -63,13 +64,15 @@ the step's.
 | with the model's repair | 2930927 | 2, `taskset -c 0,1` | 1542 s | 25 min 42 s |
 | with the synapse's schematic | bb11083 | 2, `taskset -c 0,1` | 1793 s | 29 min 56 s |
 | with the synapse's schematic | bb11083 | 4, `taskset -c 2-5` | 1163 s | 19 min 25 s |
+| with the synapse's layout | 3d66e83 | 2, `taskset -c 0,1` | 1800 s | 30 min 2 s |
 
 Each run was a clean clone with an empty HOME, on 2026-12-26. The two runs of bb11083 ran at
 the same time, while other design runs used the machine's remaining cores, so both are slower
 than the machine allows: in the 2-core run the OTA's sign-off took 367 s against 333 s in the
 run of 364f9b9, and the Tcl tests 684 s against 587 s. Their commit's parent, 7f13cdf, failed
 both runs at its first sign-off that ended open, since the time table did not read an open
-check then. The runs after the repair had no
+check then. During the run of 3d66e83 other runs shared the machine for about 8 of its minutes,
+while its Tcl tests ran (724 s). The runs after the repair had no
 other run on the machine, but for a few fits of about a second each on other cores during the run
 of 2930927. During the run before the repair, other runs used the machine's other
 six cores, and its clone had the lock's three new limits files copied in, as its commit predates
@@ -123,11 +126,17 @@ The time table of the 2-core run of 364f9b9, with the Tcl test files left out:
 ## Budget
 
 The plan's lines for the later work on 2 cores are the synapse 3 minutes, the row's unit 1.5, the
-row 6 and hp_ota5 7, 17.5 minutes in all. With the latest 2-core run above, of 2930927, CI would
-take about 43 min 15 s on this machine, within the specification's 60 minutes. The model's repair
-added 27 s to `make test`, most of it the side-by-side test's runs of every card. In the run of
-364f9b9, the neuron's sign-off took 495.8 s on 2 cores, within the 15 minutes that the plan
-gives it. Its faults check is the longest check of the run, 324.7 s on 2 cores and 313.8 s on 8.
+row 6 and hp_ota5 7, 17.5 minutes in all. In the 2-core run of 3d66e83 the synapse's sign-off
+took 102.0 s, its spec check 37.5 s and its three faults 63.9 s, within its 3 minutes. The
+unit's sign-off took 136 s on 2 cores in a run of `signoff run signoff/unit.toml` alone while
+other runs shared the machine, 46 s over its line of 1.5 minutes: its rate bench runs 27.1 s a
+corner on one core, five corners, and its fault runs the bench once more at each corner. The
+synapse and the unit together stay within their 4.5 minutes. With the row's 6 and hp_ota5's 7
+minutes still to come, CI would take about 45 minutes on this machine, within the
+specification's 60.
+
+In the run of 364f9b9, the neuron's sign-off took 495.8 s on 2 cores, within the 15 minutes that
+the plan gives it. Its faults check is the longest check of the run, 324.7 s on 2 cores and 313.8 s on 8.
 The run folders of the 8-core run show why: the cint_open fault runs the rate bench at its 18
 corners two at a time, 16 to 37 s each, and each pair waits for its slower corner. The per-bench
 lines of the plan (a bench run 48 times within 6 s on one core, one run 18 times within 10 s)

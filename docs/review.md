@@ -6,7 +6,7 @@ DR28 from the review of the later work, and DR29 to DR35 from the review of the 
 limits and the CI budget): the test or run in this project that answers it, or "open" with the
 step of the plan (the architecture, section 9) or the issue that will. State as of the neuron's
 sign-off after extraction, the CI repair that makes room for the later work, and the synapse's
-sign-off after extraction. The cases of the
+and the row's unit's sign-offs after extraction. The cases of the
 second review are answered in `docs/review-cases.md`.
 
 | # | finding | answered by | state |
@@ -34,12 +34,12 @@ second review are answered in `docs/review-cases.md`.
 | DR21 | the datasheet check compares figures that CI never makes | the figures made outside CI are result files in `docs/results/`, written by the make target that ran them (`make crossings`, `make schematic-figures`, `make mc N=300`), each with a first line naming the command, signoff's version and the digest of the design's inputs (`scripts/design_digest.sh`); `views/datasheet.py` fails on a missing, garbled, stale or wrongly stamped file and names the command that renews it (tests/test_datasheet.py: test_result_missing, test_result_garbled_stamp, test_result_garbled_row, test_result_stale, test_result_other_command); `make test` writes the datasheet again after the sign-off and compares its figures, not its stamps and dates, with `docs/hp_ota_datasheet.md` (`make datasheet-check`, tests/test_datasheet.py: test_compare) | answered |
 | DR22 | the neuron's supply bench measures a railed integrator | `benches/neuron_supply.sp` holds RESET high with no input, so VMEM sits at VREF (0.9993 to 1.0000 V over the corners); on the extracted layout it reads 142.4 to 154.4 uA, 147.6 uA at tt, against 128.5 uA by hand from the OTA's 108.5 uA and the comparator's two 10 uA branches, within the test's 20 % (tests/neuron.test, neuron-supply-hand), the difference being the 0.6 um current sources' output conductance at VREF; the rate bench prints the mean current over the last two periods at 500 nA, 139.2 uA at tt ("The integrate-and-fire neuron, hp_neuron") | answered |
 | DR23 | the Verilog-A model's starved-tail test cannot fail | `tests/model.test` holds the model to the extracted OTA at tt and ss_cold where the tail starves: open-loop GBW 0.2 and 0.4 V above the 10 % tail drop within 10 % (0.7 and 1.8 % off at tt, 1.1 and 2.6 % at ss_cold), the follower's step from 1.5 to 2.6 V within 15 % (12.6 % slow at tt, and 15.5 % at ss_cold, a listed miss), OUT at the step's end and the 2 Vpp follower's top within 50 mV (one miss, 51.2 mV at ss_cold, listed); the deliberate test bug patch `tests/faults/model_no_tail.patch` deletes the tail term, and the patched model misses the starved GBW by 13.8 and 20.8 % at tt and all five starved cases at ss_cold ("Behavioural model of hp_ota") | answered, with two listed misses |
-| DR24 | each firing loses the charge that arrives in its dead time | the weight current is kept to the neuron's own 5 nA to 500 nA with a 4 us spike in the locked `synapse.limits.toml`, and the synapse's charge bench runs exactly that range ("The current-mode synapse, hp_synapse"); the loss is held by the row's unit, whose rate bench drives the neuron through the synapse (DR29) | open: the unit's rate bench (issue 32) |
+| DR24 | each firing loses the charge that arrives in its dead time | the weight current is kept to the neuron's own 5 nA to 500 nA with a 4 us spike in the locked `synapse.limits.toml`; the row's unit holds the loss: its rate bench (`benches/unit_rate.sp`) drives the neuron through the synapse with SPK held high, and on the extracted tile its span is 95.36 at the least and its INL 0.634 % at the most, as the neuron's own with an ideal source ("The row's unit, hp_unit") | answered |
 | DR25 | the synapse's matching target is looser than the row's match row | the binding row mc_q, sigma over mean of the charge at 50 nA over 30 samples at most 1 %, is in the locked `synapse.limits.toml`; the synapse's match bench (`benches/synapse_match.sp`) reads 0.897 % on the extracted layout in `signoff run signoff/synapse.toml` and 0.836 % on the schematic, with a mirror of 800 um2 a side | answered for the synapse; open: the row's match budget with the row's limits |
-| DR26 | the crosstalk bench cannot be driven through the tile's ports | the row's unit keeps IW as a pin of its own, so the row has sixteen IW pins | open: the tile (issue 32), and the crosstalk bench with the row's limits |
-| DR27 | the row's benches do not fit CI | the unit's issue times one transient of sixteen extracted units on one core and on four, which sets the row's short forms, corners and samples | open: the sixteen-tile timing (issue 32) |
+| DR26 | the crosstalk bench cannot be driven through the tile's ports | the row's unit keeps IW as a pin of its own at the tile's left edge, so the row has sixteen IW pins ("The row's unit, hp_unit") | open: the crosstalk bench with the row's limits |
+| DR27 | the row's benches do not fit CI | `make row-timing` times one transient of sixteen extracted tiles from VREF to the first FIRE at 50 nA on one core and on four ("The row's unit, hp_unit"); two `d_cosim` controllers in one ngspice 45 run crash, so the timing gives each tile its controller's power-up pulse, and the row's benches need another way to run sixteen controllers | open: the row's short-form benches, their controllers and their 2-core times |
 | DR28 | hp_ota5's swing-high row cannot be met at 4.5 V | the locked `ota5.limits.toml` writes the high edge as a headroom row, VDD minus 0.4 V at each supply, with the supply corners at ss_hot_rclow, fs_hot and sf_cold | open: hp_ota5's sizes, swing bench and its headroom test (issue 33) |
-| DR29 | the synapse's packet_firing row measures the neuron's dead-time loss | the row is gone from the locked `synapse.limits.toml`, and the synapse's own rows hold the packet on the schematic (the charge bench: q_inl, q_pedestal, leak, compliance; the match bench: mc_q); the locked `unit.limits.toml` holds the pair by the rate span with the synapse as the source, at least 50, at five corners | open: the pair's rate is the unit's rate bench (issue 32) |
+| DR29 | the synapse's packet_firing row measures the neuron's dead-time loss | the row is gone from the locked `synapse.limits.toml`, and the synapse's own rows hold the packet (the charge bench: q_inl, q_pedestal, leak, compliance; the match bench: mc_q); the pair is signed off as the row's unit by `signoff run signoff/unit.toml`, whose rate bench with the synapse as the source meets unit_rate_span at its five corners, 95.36 at the least | answered |
 | DR30 | CI has no room for the later work | `make test` prints a time table of its steps, each sign-off's checks and each Tcl test file ("Continuous integration"); the model's fit left CI for `make model-fit`, its parameters a result file whose stamp `make views` checks (tests/test_cards.py: a stale design, model and signoff, and a garbled stamp each fail with `run make model-fit`); three Tcl tests read the sign-off's results or its extracted netlists instead of simulating and extracting again; the Tcl tests run in two processes at once; no test, case, row, corner, sample or fault was dropped. A clean clone of 364f9b9 pinned to 2 cores: 25 min 15 s, `make test` 1515 s, against 31 min 12 s for 74478c0 on the same machine; on 8 cores 12 min 40 s | answered |
 | DR31 | the synapse's compliance row measures charge sharing, not the mirror | the charge bench moves SYN and DUMP together, runs 9 to 14 at 5, 50 and 500 nA with both at 0.8 V and at 1.2 V (compliance_pct, 0.285 % at the worst corner on the extracted layout, 0.066 % on the schematic), and takes the pedestal with IW at 0 and SYN at DUMP's level and 5 mV above and below it, runs 15 to 17 (q_pedestal_fc); the synapse's switches are cascodes whose gates rise to IW's own level, so STEER holds the mirror's level whichever way it is steered and shares no charge when SPK switches ("The current-mode synapse, hp_synapse") | answered |
 | DR32 | hp_ota5's stress row is held only where it cannot fail | the locked stress row holds at all 24 corners over every transistor's terminal pairs, the pair of the two supply nets left out | open: the stress bench and its tests (issue 33) |
