@@ -72,3 +72,31 @@ test unit-row-read "a first FIRE is read from the run" -body {
 test unit-row-no-fire "a unit that never fires fails the timing" -body {
     unit_row_case silent 1.0
 } -match glob -result {1 {*}}
+
+# Four tiles: two side by side, one flipped over them and one flipped under them, so that the
+# rows share VDD at the top edge and VREF at the bottom edge. Magic's full rules find no error.
+puts "unit: four tiles abutted"
+test unit-abut "tiles abut side by side, and row over row with every other row flipped" -body {
+    addpath [file join $::hp_root build mag]
+    load hp_unit
+    select top cell
+    units microns
+    lassign [box values] x1 y1 x2 y2
+    units default
+    if {"hp_unit_abut" in [cellname list allcells]} { load hp_unit; cellname delete hp_unit_abut }
+    cellname create hp_unit_abut
+    load hp_unit_abut
+    set below [expr {$y1 - ($y2 - $y1)}]
+    foreach {x y flip} [list $x1 $y1 "" $x2 $y1 "" $x1 $y2 v $x1 $below v] {
+        box values ${x}um ${y}um ${x}um ${y}um
+        getcell hp_unit {*}$flip
+    }
+    select top cell
+    expand
+    drc style drc(full)
+    drc check
+    drc catchup
+    set count [drc list count total]
+    select clear
+    set count
+} -result 0

@@ -6,10 +6,11 @@ namespace eval unit_layout {
     variable cell hp_unit
     namespace import ::block::*
 
-    # the tile's edges, the straps along its bottom and top, and the pin lines at the top
+    # The tile's edges, the straps along its bottom and top, and the pin lines at the top. VREF
+    # and VDD are the outermost lines, so that tiles flipped row by row share them at the edges.
     variable left 0.0
     variable right 333.25
-    variable strap {VSS -9.0 DUMP -10.5 VREF -12.0 VDD 70.0 VTH 71.5 RESET 73.0 IBIAS 74.5}
+    variable strap {VSS -9.0 DUMP -10.5 VREF -12.0 IBIAS 70.0 RESET 71.5 VTH 73.0 VDD 74.5}
 }
 
 # The tile draws no device group of its own, so it has no sizes and no groups for the block
@@ -71,7 +72,10 @@ proc unit_layout::wiring {} {
         hyaprim::route::wire m3 $left [dict get $strap $name] $right [dict get $strap $name] 1.0
     }
     net [dict get $strap VSS] [list [list m3 $edge [dict get $strap VSS]] [pin synapse VSS] [pin neuron VSS]] 1.0
-    net [dict get $strap VDD] [list [list m3 $edge [dict get $strap VDD]] [pin synapse VDD] [pin neuron VDD]] 1.0
+    # the synapse's VDD strap is reached right of its port, whose x the IBIAS line takes
+    lassign [pin synapse VDD] - - synapse_vdd
+    net [dict get $strap VDD] [list [list m3 $edge [dict get $strap VDD]] [list m3 [expr {$edge + 4.25}] $synapse_vdd] \
+        [pin neuron VDD]] 1.0
 
     # SYN across the gap, right of the synapse's own ports
     net $syn_y [list [pin synapse SYN] [list m4 $syn_line $nsyn_y]]

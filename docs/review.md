@@ -34,7 +34,7 @@ second review are answered in `docs/review-cases.md`.
 | DR21 | the datasheet check compares figures that CI never makes | the figures made outside CI are result files in `docs/results/`, written by the make target that ran them (`make crossings`, `make schematic-figures`, `make mc N=300`), each with a first line naming the command, signoff's version and the digest of the design's inputs (`scripts/design_digest.sh`); `views/datasheet.py` fails on a missing, garbled, stale or wrongly stamped file and names the command that renews it (tests/test_datasheet.py: test_result_missing, test_result_garbled_stamp, test_result_garbled_row, test_result_stale, test_result_other_command); `make test` writes the datasheet again after the sign-off and compares its figures, not its stamps and dates, with `docs/hp_ota_datasheet.md` (`make datasheet-check`, tests/test_datasheet.py: test_compare) | answered |
 | DR22 | the neuron's supply bench measures a railed integrator | `benches/neuron_supply.sp` holds RESET high with no input, so VMEM sits at VREF (0.9993 to 1.0000 V over the corners); on the extracted layout it reads 142.4 to 154.4 uA, 147.6 uA at tt, against 128.5 uA by hand from the OTA's 108.5 uA and the comparator's two 10 uA branches, within the test's 20 % (tests/neuron.test, neuron-supply-hand), the difference being the 0.6 um current sources' output conductance at VREF; the rate bench prints the mean current over the last two periods at 500 nA, 139.2 uA at tt ("The integrate-and-fire neuron, hp_neuron") | answered |
 | DR23 | the Verilog-A model's starved-tail test cannot fail | `tests/model.test` holds the model to the extracted OTA at tt and ss_cold where the tail starves: open-loop GBW 0.2 and 0.4 V above the 10 % tail drop within 10 % (0.7 and 1.8 % off at tt, 1.1 and 2.6 % at ss_cold), the follower's step from 1.5 to 2.6 V within 15 % (12.6 % slow at tt, and 15.5 % at ss_cold, a listed miss), OUT at the step's end and the 2 Vpp follower's top within 50 mV (one miss, 51.2 mV at ss_cold, listed); the deliberate test bug patch `tests/faults/model_no_tail.patch` deletes the tail term, and the patched model misses the starved GBW by 13.8 and 20.8 % at tt and all five starved cases at ss_cold ("Behavioural model of hp_ota") | answered, with two listed misses |
-| DR24 | each firing loses the charge that arrives in its dead time | the weight current is kept to the neuron's own 5 nA to 500 nA with a 4 us spike in the locked `synapse.limits.toml`; the row's unit holds the loss: its rate bench (`benches/unit_rate.sp`) drives the neuron through the synapse with SPK held high, and on the extracted tile its span is 95.36 at the least and its INL 0.634 % at the most, as the neuron's own with an ideal source ("The row's unit, hp_unit") | answered |
+| DR24 | each firing loses the charge that arrives in its dead time | the weight current is kept to the neuron's own 5 nA to 500 nA with a 4 us spike in the locked `synapse.limits.toml`; the row's unit holds the loss: its rate bench (`benches/unit_rate.sp`) drives the neuron through the synapse with SPK held high, and on the extracted tile its span is 95.36 at the least and its INL 0.636 % at the most, as the neuron's own with an ideal source ("The row's unit, hp_unit") | answered |
 | DR25 | the synapse's matching target is looser than the row's match row | the binding row mc_q, sigma over mean of the charge at 50 nA over 30 samples at most 1 %, is in the locked `synapse.limits.toml`; the synapse's match bench (`benches/synapse_match.sp`) reads 0.897 % on the extracted layout in `signoff run signoff/synapse.toml` and 0.836 % on the schematic, with a mirror of 800 um2 a side | answered for the synapse; open: the row's match budget with the row's limits |
 | DR26 | the crosstalk bench cannot be driven through the tile's ports | the row's unit keeps IW as a pin of its own at the tile's left edge, so the row has sixteen IW pins ("The row's unit, hp_unit") | open: the crosstalk bench with the row's limits |
 | DR27 | the row's benches do not fit CI | `make row-timing` times one transient of sixteen extracted tiles from VREF to the first FIRE at 50 nA on one core and on four ("The row's unit, hp_unit"); two `d_cosim` controllers in one ngspice 45 run crash, so the timing gives each tile its controller's power-up pulse, and the row's benches need another way to run sixteen controllers | open: the row's short-form benches, their controllers and their 2-core times |

@@ -53,12 +53,13 @@ charge's INL.
 
 IW's node has no other load at IW = 0, and SPK's edges reach it through the gate drivers and the
 wiring. A kick of some tens of mV opens the SYN switch a little at 125 C, so that it carries more
-of STEER's junction leakage during the spike. XDECAP holds the node: on the extracted layout at
-ss_hot, 100 fF on IW brought the pedestal from 0.63 fC to 0.27 fC and 300 fF to 0.21 fC.
+of STEER's junction leakage during the spike. XDECAP holds the node. In a trial on the extracted
+layout before the capacitor was drawn, 100 fF added on IW brought the pedestal at ss_hot from
+0.63 fC to 0.27 fC, and 300 fF to 0.21 fC.
 
-The mirror's area comes from its matching. The plan's probe read a sigma over mean of 0.91 % for
-512 um2 of gate a side at 50 nA. The mirror here has 800 um2 a side, from which about
-0.91 % x (512 / 800)^0.5 = 0.73 % was expected. The drain on STEER is two regions of 10 um,
+The mirror's area comes from its matching. The probe of "hyaprim: architecture", section 12.1,
+read a sigma over mean of 0.91 % for 512 um2 of gate a side at 50 nA. The mirror here has
+800 um2 a side, from which about 0.91 % x (512 / 800)^0.5 = 0.73 % was expected. The drain on STEER is two regions of 10 um,
 with each switch's 1 um source, 22 um in all (tests/synapse.test, synapse-steer-drain), under
 the 28 um that keeps the pedestal's leakage inside its row at 125 C.
 

@@ -29,14 +29,17 @@ SYN. VMEM stays inside the tile.
 `unit/layout.tcl` places the built `hp_synapse` and `hp_neuron` cells whole, the synapse on
 the left and the neuron on the right, their bottoms level, 6 um apart, so that the synapse's
 SYN and DUMP on its right edge face the neuron's SYN and VREF on its left edge. `make
-unit-layout` builds it into `build/mag/hp_unit.mag`. The tile is 333.25 by 87.5 um,
-29,163 um2, the two cells side by side and the straps' rows above and below them.
+unit-layout` builds it into `build/mag/hp_unit.mag`. The tile is 334.25 by 87.5 um,
+29,247 um2, the two cells side by side and the straps' rows above and below them.
 
-The straps run the tile's whole width on metal3, outside both cells, so that tiles abut side
-by side: VSS, DUMP and VREF along the bottom, VDD and VTH along the top. Each cell's port drops
-to its strap on metal4, in the gap between the cells or beyond their outer edges. IBIAS and
-RESET run over the top to the left and the right edge, and FIRE leaves the neuron's right edge,
-so that a column of four tiles reaches each tile's pins from the side. SYN crosses the gap from
+The straps run the tile's whole width on metal3, outside both cells: VSS, DUMP and VREF along
+the bottom, VTH and VDD along the top, with VREF and VDD the outermost lines. Tiles abut side by
+side, and row over row when every other row is flipped, so that two rows share VDD at one edge
+and VREF at the other. In `tests/unit.test` (unit-abut), Magic's full rules find no error in
+four tiles: two side by side, one flipped over them and one flipped under them. Each cell's port
+drops to its strap on metal4, in the gap between the cells or beyond their outer edges. IBIAS
+and RESET run along the top, under VTH, to the left and the right edge, and FIRE leaves the
+neuron's right edge, so that a column of four tiles reaches each tile's pins from the side. SYN crosses the gap from
 the synapse's right edge to the neuron's left edge on a line of its own, and is labelled in the
 tile with VMEM.
 
@@ -61,18 +64,18 @@ the tile and for the neuron alike.
 
 | corner | span | span, neuron | INL, % | INL, neuron | f_low, kHz | f_low, neuron | f_high, kHz | f_high, neuron | dead time, ns | dead time, neuron |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 96.05 | 95.89 | 0.551 | 0.551 | 1.9335 | 1.937 | 185.70 | 185.8 | 215 | 222 |
-| ss_cold | 96.19 | 95.91 | 0.553 | 0.547 | 1.9313 | 1.938 | 185.77 | 185.9 | 207 | 221 |
-| ff_hot | 96.33 | 95.56 | 0.555 | 0.555 | 1.9266 | 1.943 | 185.59 | 185.7 | 200 | 241 |
-| ss_hot_rclow | 95.36 | 94.94 | 0.634 | 0.637 | 2.2209 | 2.232 | 211.79 | 211.9 | 221 | 241 |
-| ss_hot_rchigh | 96.34 | 95.91 | 0.508 | 0.507 | 1.6965 | 1.705 | 163.43 | 163.5 | 226 | 254 |
+| tt | 96.04 | 95.89 | 0.551 | 0.551 | 1.9336 | 1.937 | 185.71 | 185.8 | 215 | 222 |
+| ss_cold | 96.20 | 95.91 | 0.550 | 0.547 | 1.9312 | 1.938 | 185.78 | 185.9 | 207 | 221 |
+| ff_hot | 96.30 | 95.56 | 0.556 | 0.555 | 1.9271 | 1.943 | 185.59 | 185.7 | 201 | 241 |
+| ss_hot_rclow | 95.36 | 94.94 | 0.636 | 0.637 | 2.2208 | 2.232 | 211.78 | 211.9 | 221 | 241 |
+| ss_hot_rchigh | 96.30 | 95.91 | 0.509 | 0.507 | 1.6970 | 1.705 | 163.43 | 163.5 | 229 | 254 |
 
 unit_rate_span is met at every corner, 95.36 at the least against the row's 50, and the
-stretch row unit_rate_inl is met at every corner, 0.634 % at the most against 1 %. With the
-synapse as the source the rate at 5 nA is 0.2 to 0.9 % lower than with the ideal source, the
-most at ff_hot, and the rate at 500 nA 0.04 to 0.07 % lower. The two end rates then read a
-shorter dead time, by 7 to 41 ns. A source 0.85 % low at 5 nA alone shortens the fitted dead time
-by 0.85 % of the 5.1 us period at 500 nA, 43 ns, so the shorter dead time is the fit's reading of
+stretch row unit_rate_inl is met at every corner, 0.636 % at the most against 1 %. With the
+synapse as the source the rate at 5 nA is 0.2 to 0.8 % lower than with the ideal source, the
+most at ff_hot, and the rate at 500 nA 0.05 to 0.07 % lower. The two end rates then read a
+shorter dead time, by 7 to 40 ns. A source 0.82 % low at 5 nA alone shortens the fitted dead time
+by 0.82 % of the 5.1 us period at 500 nA, 42 ns, so the shorter dead time is the fit's reading of
 the synapse's lower current at 5 nA, not a change in the neuron's reset.
 `tests/unit.test` holds the tile's end rates at tt within 2 % of the neuron's
 (unit-rate-neuron-f_low_khz, unit-rate-neuron-f_high_khz).
@@ -103,13 +106,13 @@ other run on the machine. The sixteen tiles fire together, at 52.43 us.
 
 | threads | cores | seconds |
 |---|---|---|
-| 1 | 1 | 42.8 |
-| 4 | 4 | 27.6 |
+| 1 | 1 | 39.3 |
+| 4 | 4 | 26.9 |
 
-Four threads run the deck 1.55 times as fast as one, so the row's benches are better run one
+Four threads run the deck 1.46 times as fast as one, so the row's benches are better run one
 deck a core. The runs at 5 nA and at 500 nA take steps of a hundredth of their period, as this
 one does, so they take about as many steps; they were not timed. The row's short forms at three
 corners, span as the first crossing at 5 nA and at 500 nA (six runs) and match at tt over N
-samples at 50 nA (N runs), then take about (6 + N) x 43 s of one core. On the 2-core machine
-within the plan's 6 minutes, 6 + N is at most 2 x 360 / 43 = 16, so N is at most 10 samples
+samples at 50 nA (N runs), then take about (6 + N) x 39 s of one core. On the 2-core machine
+within the plan's 6 minutes, 6 + N is at most 2 x 360 / 39.3 = 18, so N is at most 12 samples
 before the crosstalk bench, which runs ten aggressor periods and was not timed here.
