@@ -65,6 +65,7 @@ the step's.
 | with the synapse's schematic | bb11083 | 2, `taskset -c 0,1` | 1793 s | 29 min 56 s |
 | with the synapse's schematic | bb11083 | 4, `taskset -c 2-5` | 1163 s | 19 min 25 s |
 | with the synapse's layout | 3d66e83 | 2, `taskset -c 0,1` | 1800 s | 30 min 2 s |
+| with the row's unit | d7827dd | 2, `taskset -c 0,1` | 1921 s | 32 min 2 s |
 
 Each run was a clean clone with an empty HOME, on 2026-12-26. The two runs of bb11083 ran at
 the same time, while other design runs used the machine's remaining cores, so both are slower
@@ -72,68 +73,87 @@ than the machine allows: in the 2-core run the OTA's sign-off took 367 s against
 run of 364f9b9, and the Tcl tests 684 s against 587 s. Their commit's parent, 7f13cdf, failed
 both runs at its first sign-off that ended open, since the time table did not read an open
 check then. During the run of 3d66e83 other runs shared the machine for about 8 of its minutes,
-while its Tcl tests ran (724 s). The runs after the repair had no
+while its Tcl tests ran (724 s). The run of d7827dd had the machine to itself. The runs after the repair had no
 other run on the machine, but for a few fits of about a second each on other cores during the run
 of 2930927. During the run before the repair, other runs used the machine's other
 six cores, and its clone had the lock's three new limits files copied in, as its commit predates
 them. The design review's 2-core run of the same commit took 38 min 25 s, 23 % longer than
 the run here, so a machine that CI runs on may take longer than the times above.
 
-The time table of the 2-core run of 364f9b9, with the Tcl test files left out:
+The time table of the 2-core run of d7827dd, with the Tcl test files left out:
 
 | step | seconds | processor seconds | exit |
 |---|---|---|---|
-| build | 2.6 | 2.6 | 0 |
-| views | 1.3 | 1.4 | 0 |
-| controller | 9.9 | 17.3 | 0 |
-| pytest | 4.2 | 4.8 | 0 |
-| check-guardrings | 9.6 | 9.6 | 0 |
+| build | 5.2 | 5.2 | 0 |
+| views | 1.9 | 2.1 | 0 |
+| controller | 11.6 | 19.8 | 0 |
+| pytest | 6.6 | 8.2 | 0 |
+| check-guardrings | 11.8 | 11.8 | 0 |
 | sizes-check | 0.3 | 0.3 | 0 |
-| signoff prims | 68.2 | 113.2 | 0 |
+| signoff prims | 72.0 | 112.7 | 0 |
 | . lock | 0.0 | - | 0 |
-| . drc | 15.8 | - | 0 |
-| . lvs | 11.4 | - | 0 |
-| . pex | 15.6 | - | 0 |
+| . drc | 15.7 | - | 0 |
+| . lvs | 10.5 | - | 0 |
+| . pex | 14.6 | - | 0 |
 | . lef | 0.0 | - | 0 |
-| . spec | 48.6 | - | 0 |
+| . spec | 44.9 | - | 0 |
 | . rebuilt | 0.0 | - | 0 |
 | . goals | 0.0 | - | 0 |
-| . faults | 19.0 | - | 0 |
-| signoff ota | 333.2 | 641.6 | 0 |
+| . faults | 26.5 | - | 0 |
+| signoff ota | 379.0 | 723.0 | 0 |
 | . lock | 0.0 | - | 0 |
-| . drc | 5.2 | - | 0 |
-| . lvs | 1.8 | - | 0 |
-| . pex | 1.8 | - | 0 |
-| . lef | 0.8 | - | 0 |
-| . spec | 290.5 | - | 0 |
+| . drc | 4.6 | - | 0 |
+| . lvs | 1.7 | - | 0 |
+| . pex | 1.7 | - | 0 |
+| . lef | 0.7 | - | 0 |
+| . spec | 319.2 | - | 0 |
 | . rebuilt | 0.0 | - | 0 |
 | . goals | 0.0 | - | 0 |
-| . faults | 42.0 | - | 0 |
-| signoff neuron | 495.8 | 718.9 | 0 |
+| . faults | 59.1 | - | 0 |
+| signoff neuron | 499.9 | 722.3 | 0 |
+| . lock | 0.0 | - | 0 |
+| . drc | 6.8 | - | 0 |
+| . lvs | 2.8 | - | 0 |
+| . pex | 2.8 | - | 0 |
+| . lef | 0.0 | - | 0 |
+| . spec | 172.0 | - | 0 |
+| . rebuilt | 0.0 | - | 0 |
+| . goals | 0.0 | - | 0 |
+| . faults | 326.9 | - | 0 |
+| signoff synapse | 104.1 | 148.6 | 0 |
+| . lock | 0.0 | - | 0 |
+| . drc | 6.8 | - | 0 |
+| . lvs | 1.8 | - | 0 |
+| . pex | 1.7 | - | 0 |
+| . lef | 0.0 | - | 0 |
+| . spec | 42.8 | - | 0 |
+| . rebuilt | 0.0 | - | 0 |
+| . goals | 0.0 | - | 0 |
+| . faults | 60.4 | - | 0 |
+| signoff unit | 139.2 | 190.1 | 0 |
 | . lock | 0.0 | - | 0 |
 | . drc | 5.6 | - | 0 |
-| . lvs | 2.2 | - | 0 |
-| . pex | 2.0 | - | 0 |
+| . lvs | 2.9 | - | 0 |
+| . pex | 2.6 | - | 0 |
 | . lef | 0.0 | - | 0 |
-| . spec | 170.6 | - | 0 |
+| . spec | 68.1 | - | 0 |
 | . rebuilt | 0.0 | - | 0 |
 | . goals | 0.0 | - | 0 |
-| . faults | 324.7 | - | 0 |
-| Tcl tests | 587.0 | 1145.8 | 0 |
-| datasheet-check | 1.6 | 1.7 | 0 |
-| all steps | 1513.7 | 2657.2 | 0 |
+| . faults | 70.6 | - | 0 |
+| Tcl tests | 686.6 | 1329.0 | 0 |
+| datasheet-check | 1.8 | 1.8 | 0 |
+| all steps | 1920.0 | 3274.9 | 0 |
 
 ## Budget
 
 The plan's lines for the later work on 2 cores are the synapse 3 minutes, the row's unit 1.5, the
-row 6 and hp_ota5 7, 17.5 minutes in all. In the 2-core run of 3d66e83 the synapse's sign-off
-took 102.0 s, its spec check 37.5 s and its three faults 63.9 s, within its 3 minutes. The
-unit's sign-off took 136 s on 2 cores in a run of `signoff run signoff/unit.toml` alone while
-other runs shared the machine, 46 s over its line of 1.5 minutes: its rate bench runs 27.1 s a
-corner on one core, five corners, and its fault runs the bench once more at each corner. The
-synapse and the unit together stay within their 4.5 minutes. With the row's 6 and hp_ota5's 7
-minutes still to come, CI would take about 45 minutes on this machine, within the
-specification's 60.
+row 6 and hp_ota5 7, 17.5 minutes in all. In the 2-core run of d7827dd the synapse's sign-off
+took 104.1 s, within its 3 minutes, and the unit's 139.2 s, its spec check 68.1 s and its fault
+70.6 s, 49 s over its line of 1.5 minutes: its rate bench runs 27.1 s a corner on one core at its
+five corners, and its fault runs the bench once more at each corner, where the neuron, fed by
+nothing, runs each current to its full length. The synapse and the unit together took 243 s,
+within their 4.5 minutes. With the row's 6 and hp_ota5's 7 minutes still to come, CI would take
+about 45 minutes on this machine, within the specification's 60.
 
 In the run of 364f9b9, the neuron's sign-off took 495.8 s on 2 cores, within the 15 minutes that
 the plan gives it. Its faults check is the longest check of the run, 324.7 s on 2 cores and 313.8 s on 8.
