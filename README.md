@@ -482,7 +482,12 @@ These commands build and sign off the project's own cells, from the project's ro
 8. `make model-fit` fits the behavioural model's parameters to the extracted OTA and writes
    `views/hp_ota_models.spice` with its stamp. It is a design command, not run by `make test`,
    and `make views` fails while the stamp is stale ("Behavioural model of hp_ota").
-9. `make help` lists the other targets.
+9. `make row-timing` times one transient of sixteen extracted units from VREF to the first FIRE
+   at 50 nA, on one core and on four, the figure that sets the row's benches ("The row's unit,
+   hp_unit"). The synapse's and the neuron's crossings are `signoff sim` commands on
+   `synapse/crossings.toml` and `neuron/crossings.toml` ("Crossings of the specification's
+   ranges"). Both are design commands, not run by `make test`.
+10. `make help` lists the other targets.
 
 CI runs `bash .ci/run`, which checks the tools below and the kit's files and runs `make test`.
 
