@@ -19,7 +19,7 @@ SYNAPSE_NET := build/spice/hp_synapse.spice
 SYNAPSE_MAG := build/mag/hp_synapse.mag
 UNIT_NET := build/spice/hp_unit.spice
 UNIT_MAG := build/mag/hp_unit.mag
-BLOCK_LIB := common/block.tcl common/devices.tcl scripts/build_block.tcl
+BLOCK_LIB := common/block.tcl common/devices.tcl hyaprim/rules.tcl scripts/build_block.tcl
 CONTROLLER := build/controller/controller.so build/controller/controller_nopor.so
 CONFIGS  := prims ota neuron synapse unit
 BENCHES  := $(basename $(notdir $(wildcard benches/ota_*.sp)))
@@ -153,13 +153,13 @@ datasheet:
 datasheet-check:
 	$(PYTHON) views/datasheet.py --out build/datasheet --check docs/hp_ota_datasheet.md
 
-$(NEURON_NET): neuron/sizes.tcl neuron/schematic.tcl common/devices.tcl $(OTA_NET)
+$(NEURON_NET): neuron/sizes.tcl neuron/schematic.tcl common/devices.tcl hyaprim/rules.tcl $(OTA_NET)
 	$(TCLSH) neuron/schematic.tcl neuron/sizes.tcl $(OTA_NET) $@
 
-$(SYNAPSE_NET): synapse/sizes.tcl synapse/schematic.tcl common/devices.tcl
+$(SYNAPSE_NET): synapse/sizes.tcl synapse/schematic.tcl common/devices.tcl hyaprim/rules.tcl
 	$(TCLSH) synapse/schematic.tcl synapse/sizes.tcl $@
 
-$(UNIT_NET): unit/schematic.tcl common/devices.tcl $(NEURON_NET) $(SYNAPSE_NET)
+$(UNIT_NET): unit/schematic.tcl common/devices.tcl hyaprim/rules.tcl $(NEURON_NET) $(SYNAPSE_NET)
 	$(TCLSH) unit/schematic.tcl $(NEURON_NET) $(SYNAPSE_NET) $@
 
 # The neuron's reset controller for d_cosim, and a copy with no power-up pulse. vlnggen writes
@@ -184,7 +184,7 @@ build/controller/controller_nopor.so: neuron/controller.v
 	mv build/controller/nopor/controller.so $@; \
 	echo "built $@ in $$(( $$(date +%s) - start )) s"
 
-$(OTA_NET): ota/sizes.tcl ota/schematic.tcl common/devices.tcl
+$(OTA_NET): ota/sizes.tcl ota/schematic.tcl common/devices.tcl hyaprim/rules.tcl
 	$(TCLSH) ota/schematic.tcl ota/sizes.tcl $@
 
 $(STAMP): $(LIB) cells/prims.tcl scripts/build_cells.tcl

@@ -1,5 +1,10 @@
 # Schematic device lines
 
+# Rule values, for the finger row's source and drain length
+if {[info commands ::hyaprim::rule] eq ""} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] hyaprim rules.tcl]
+}
+
 namespace eval devices {
     variable models {n sky130_fd_pr__nfet_g5v0d10v5 p sky130_fd_pr__pfet_g5v0d10v5}
 }
@@ -45,7 +50,7 @@ proc devices::mim {name top bot w l units} {
 }
 
 # Source and drain diffusion of DEV laid out as one finger row of m fingers, sources at both
-# ends, each region 0.29 um long (the finger row's two contact-to-gate spaces and a contact), as
+# ends, each region as long as the finger row draws it (two contact-to-gate spaces and a contact), as
 # ad= as= pd= ps= for one finger, since m multiplies them. The kit's schematic models leave
 # them at 0, which drops the junctions' capacitance and leakage.
 proc devices::diffusion {dev} {
@@ -56,7 +61,7 @@ proc devices::diffusion {dev} {
     set m [dict get $dev m]
     if {![string is double -strict $w] || $w <= 0} { error "devices: diffusion of w '$w', not a positive width" }
     if {![string is entier -strict $m] || $m < 1} { error "devices: diffusion of m '$m', not a whole number of 1 or more" }
-    set length 0.29
+    set length [expr {2.0 * [hyaprim::rule cont_to_gate] + [hyaprim::rule licon]}]
     set drains [expr {($m + 1) / 2}]
     set sources [expr {($m + 2) / 2}]
     return [format "ad=%.6g as=%.6g pd=%.6g ps=%.6g" \
