@@ -26,6 +26,7 @@ proc row_timing::deck {netlist corner} {
         append d "X$k vdd 0 vref vth vref ibias$k iw$k spk reset$k fire$k hp_unit\n"
         append d "Vreset$k reset$k 0 PWL(0 3.3 500n 3.3 501n 0)\n"
     }
+    # a hundredth of Cint's 1.2 V ramp at the weight current, the rate benches' step
     set step [expr {2.126e-12 * 1.2 / $current / 100}]
     append d ".control\ntran $step $stop 0 $step\n"
     for {set k 1} {$k <= $count} {incr k} {

@@ -7,7 +7,7 @@ integrator holds SYN, so the mirror's output sees one level whichever way it is 
 T_SPK = 4 us and IW from 5 nA to 500 nA, the packet runs from 20 fC to 2 pC.
 
 `signoff run signoff/synapse.toml` signs the extracted layout off: both DRC decks clean, LVS
-matched, every row of the locked `synapse.limits.toml` held at the neuron's 18 corners and over
+matched, every synapse row of the specification held at the neuron's 18 corners and over
 30 mismatch samples, and three planted faults caught.
 
 ## Ports
@@ -159,12 +159,12 @@ Run: `signoff run signoff/synapse.toml`, signoff 1.6c, on the extracted layout, 
 | ss_hot_rchigh | 0.130 | 0.203 | 4.9 | 0.048 | 20.16 | 197.4 | 1989 | 409 |
 
 Over the 30 samples at tt the charge at 50 nA has a mean of 196.27 fC and a sigma of 1.76 fC,
-0.897 % (limit 1 %).
+0.897 %, against the specification's 1 %.
 
 The schematic's figures come from `signoff sim signoff/synapse.toml charge --schematic` at the
 18 corners and `signoff sim signoff/synapse.toml match --corner tt --schematic --samples 30`.
 
-| row | limit | schematic, worst | extracted layout, worst | what sets it |
+| row | specification's limit | schematic, worst | extracted layout, worst | what sets it |
 |---|---|---|---|---|
 | q_inl | 1 % of full scale | 0.145 % at fs_cold | 0.280 % at fs_cold | the gate charge that each edge draws out of IW, spread over the mirror gate's time constant, and STEER's capacitance, which draws charge out of SYN while IW recovers |
 | q_pedestal | 0.4 fC | 0.239 fC at sf_hot | 0.244 fC at sf_hot | junction leakage of SYN and of STEER over the window at 125 C. No channel forms at IW = 0, since the switch gates rise only to IW's level. |

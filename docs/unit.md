@@ -3,8 +3,8 @@
 `hp_unit` is one `hp_neuron` with one `hp_synapse` on its SYN, drawn as the tile that the 4 x 4
 row repeats. The synapse draws its packets out of the neuron's summing node, and the charge that
 arrives while the neuron resets is lost, so the pair is signed off together.
-`signoff run signoff/unit.toml` signs the extracted tile off at the five corners of the locked
-`unit.limits.toml`, with its planted fault caught.
+`signoff run signoff/unit.toml` signs the extracted tile off at the five corners of the
+specification's unit rows, with its planted fault caught.
 
 ## Ports
 
@@ -70,8 +70,9 @@ the tile and for the neuron alike.
 | ss_hot_rclow | 95.36 | 94.94 | 0.636 | 0.637 | 2.2208 | 2.232 | 211.78 | 211.9 | 221 | 241 |
 | ss_hot_rchigh | 96.30 | 95.91 | 0.509 | 0.507 | 1.6970 | 1.705 | 163.43 | 163.5 | 229 | 254 |
 
-unit_rate_span is met at every corner, 95.36 at the least against the row's 50, and the
-stretch row unit_rate_inl is met at every corner, 0.636 % at the most against 1 %. With the
+unit_rate_span is met at every corner, 95.36 at the least against the specification's 50,
+and the stretch row unit_rate_inl is met at every corner, 0.636 % at the most against the
+specification's 1 %. With the
 synapse as the source the rate at 5 nA is 0.2 to 0.8 % lower than with the ideal source, the
 most at ff_hot, and the rate at 500 nA 0.05 to 0.07 % lower. The two end rates then read a
 shorter dead time, by 7 to 40 ns. A source 0.82 % low at 5 nA alone shortens the fitted dead time
