@@ -46,3 +46,17 @@ test block-port-unknown "a port the cell does not have is refused" -body {
 test block-saved "the top cell is saved" -body {
     file isfile [file join $blockdir mag hp_blocktest.mag]
 } -result 1
+
+# a built cell read back from its file
+puts "block: a cell read from its file"
+test block-read-missing "a cell file that is not there is refused" -body {
+    block_error { block::read_cell absent hp_blocktest_absent [file join $blockdir mag] }
+} -match glob -result {block: no *hp_blocktest_absent.mag}
+test block-read-no-magscale "a cell file without its magscale line is refused" -body {
+    set path [file join $blockdir mag hp_blocktest_garbled.mag]
+    set fh [open $path w]; puts $fh "magic\ntech sky130A\n<< end >>"; close $fh
+    block_error { block::read_cell garbled hp_blocktest_garbled [file join $blockdir mag] }
+} -match glob -result {block: * has no magscale}
+test block-read-low-port "a cell whose ports lie below metal3 is refused" -body {
+    block_error { block::read_cell row hp_blocktest_row [file join $blockdir mag] }
+} -match glob -result {*"metal2"*}
