@@ -485,7 +485,11 @@ schematic's columns of the post-layout margins.
 ## Specification
 
 Each row of the specification's limits, at its 18 corners or over 30 mismatch samples at tt.
-The margin is that of the worst value.
+The margin is that of the worst value. The open-loop rows hold INN at 1.0 V and OUT at 1.65 V,
+the slew rows step the follower's input from 0.5 to 1.5 V, and the THD row swings the follower
+from 0.2 to 2.2 V, 1 V round 1.2 V. At a higher input level the GBW and the slew rate are lower,
+and with the 2 Vpp signal centred at 1.5 V or higher the follower's input passes the top of its
+range and the THD fails the row.
 
 {spec_table(specs, values, runs)}
 

@@ -6,7 +6,7 @@ NMOS mirror load, an NMOS common-source second stage, and Miller compensation wi
 resistor, laid out from the hyaprim primitives. It drives a load of up to 2 pF and keeps its
 open-loop gain within 6 dB of its peak from 0.29 V to 3.062 V of output at every corner.
 
-Run: signoff 1.6c, signoff/ota.toml, inputs cb7126dd3cdd51db, 2026-12-26.
+Run: signoff 1.6c, signoff/ota.toml, inputs 7dccd1f21148aca4, 2026-12-26.
 
 ## Pins
 
@@ -26,7 +26,11 @@ schematic's columns of the post-layout margins.
 ## Specification
 
 Each row of the specification's limits, at its 18 corners or over 30 mismatch samples at tt.
-The margin is that of the worst value.
+The margin is that of the worst value. The open-loop rows hold INN at 1.0 V and OUT at 1.65 V,
+the slew rows step the follower's input from 0.5 to 1.5 V, and the THD row swings the follower
+from 0.2 to 2.2 V, 1 V round 1.2 V. At a higher input level the GBW and the slew rate are lower,
+and with the 2 Vpp signal centred at 1.5 V or higher the follower's input passes the top of its
+range and the THD fails the row.
 
 | row | limit | typical | worst | at | margin | spread under mismatch |
 |---|---|---|---|---|---|---|
@@ -133,16 +137,16 @@ Run: `make mc N=300`, signoff 1.6c, design 4869a253b5267af5.
 ## Plots
 
 Open-loop gain and phase at tt and at ss_hot_rclow, the corner of the least phase margin, from
-the ac bench. Run: signoff 1.6c, signoff/ota.toml, inputs cb7126dd3cdd51db, 2026-12-26.
+the ac bench. Run: signoff 1.6c, signoff/ota.toml, inputs 7dccd1f21148aca4, 2026-12-26.
 
 ![open-loop Bode plot](datasheet/bode.png)
 
-The unity-gain follower's 1 V step at tt, from the slew bench. Run: signoff 1.6c, signoff/ota.toml, inputs cb7126dd3cdd51db, 2026-12-26.
+The unity-gain follower's 1 V step at tt, from the slew bench. Run: signoff 1.6c, signoff/ota.toml, inputs 7dccd1f21148aca4, 2026-12-26.
 
 ![follower step](datasheet/step.png)
 
 The open-loop gain against the output level at tt, ff_cold, ss_hot, from the swing
-bench's scan. Run: signoff 1.6c, signoff/ota.toml, inputs cb7126dd3cdd51db, 2026-12-26.
+bench's scan. Run: signoff 1.6c, signoff/ota.toml, inputs 7dccd1f21148aca4, 2026-12-26.
 
 ![gain against output level](datasheet/swing.png)
 
@@ -209,6 +213,6 @@ Run: tests/model.test in make test, cards of `make model-fit`, signoff 1.6c, des
 
 ## Layout
 
-The layout is 7434 um2. Run: signoff 1.6c, signoff/ota.toml, inputs cb7126dd3cdd51db, 2026-12-26.
+The layout is 7434 um2. Run: signoff 1.6c, signoff/ota.toml, inputs 7dccd1f21148aca4, 2026-12-26.
 
 ![layout of hp_ota](datasheet/layout.png)

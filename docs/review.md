@@ -20,7 +20,7 @@ second review are answered in `docs/review-cases.md`.
 | DR7 | the DC-only loop ties OUT to the input | the ac, swing, icmr, cmrr, psrr and noise benches hold INN at a source and include one servo into INP, `benches/servo.sp`, with none of its elements of their own (tests/ota_benches.test, ota-servo-file, ota-servo-on-inp); the swing edges do not move when INN moves from 0.8 to 1.2 V at tt (0.279 and 3.107 V both times, tests/ota_swing.test, ota-swing-common-mode) | answered |
 | DR8 | Cc opened is not caught, or its run crashes | `rshunt=1e12` is in `[spice] options` of both configurations; both phase margins come from the unwrapped phase at the first 0 dB crossing, swept to 10 GHz; with Cc removed from a copy of the schematic the benches print -42.5 deg (ac) and -43.4 deg (loop) (tests/ota_benches.test); the layout fault `cc_open_pm` reads -49.97 deg at ss_cold and `cc_open_lvs` fails LVS (docs/layout.md) | answered |
 | DR9 | the OTA sign-off overruns its time | `make signoff` prints each configuration's elapsed time: the OTA's took 105 to 126 s on 8 cores and 428 s in the CI run pinned to 2 cores (docs/layout.md); `make bench-times` times each bench once at ss_cold on one core on the extracted netlist: less the 3.6 s of each call's own extraction and model loading, slew 4.8 s and swing 4.3 s (48 runs, budget 6 s), icmr 6.9 s (18 runs, budget 10 s) (docs/benches.md); with wire resistance extracted too the sign-off took 18 to 21 minutes on 8 cores, so CI extracts capacitance only and `make signoff-rc` runs the other | answered |
-| DR10 | the THD bench drives the input above the pair's range | `benches/ota_thd.sp` at 18 corners on the adopted sizes: THD -66.79 dB worst on the schematic at sf_cold, where the follower's input reaches 2.2 V past the tail's saturation edge of 1.953 V (icmr bench); -69.8 dB at ss_cold, -74.0 dB or better elsewhere; the first offset attempt (C2) missed it at the bottom of the swing at fs_hot, and the adopted sizes were chosen to hold it (docs/sizing.md, section 5); on the extracted layout -67.18 dB worst, at sf_cold (docs/layout.md) | answered: the stretch row is met at every corner |
+| DR10 | the THD bench drives the input above the pair's range | `benches/ota_thd.sp` at 18 corners on the adopted sizes: THD -66.79 dB worst on the schematic at sf_cold, where the follower's input reaches 2.2 V past the tail's saturation edge of 1.953 V (icmr bench); -69.8 dB at ss_cold, -74.0 dB or better elsewhere; the first offset attempt (C2) missed it at the bottom of the swing at fs_hot, and the adopted sizes were chosen to hold it (docs/sizing.md, section 5); on the extracted layout -67.18 dB worst, at sf_cold (docs/layout.md) | answered: the stretch row is met at every corner round 1.2 V; centred at 1.5 V or higher it fails |
 | DR11 | a committed datasheet can never equal a fresh build | `make test` writes the datasheet after `signoff run` and compares its figures with the committed copy, leaving out each run's stamp and date (`make datasheet-check`); the datasheet names its run by signoff's version, the configuration, the digest of report.json's inputs and the date | answered |
 | DR12 | plan steps larger than three-hour issues | the issues: one step or less each (issues 2 to 5 take steps 1 to 4) | answered |
 | DR13 | two OTA faults do not cross the phase-margin row | on the extracted layout of the adopted sizes M6 at a quarter width reads 54.17 deg at ss_hot_rclow and Rz shorted 44.40 deg at fs_hot_rclow, both under 55 deg, and each also fails LVS as a second entry (docs/layout.md, planted faults); the design was not weakened | answered |

@@ -1,10 +1,15 @@
 # The current-mode synapse, hp_synapse
 
 `hp_synapse` turns each spike on SPK into a packet of charge IW x T_SPK drawn out of the neuron's
-summing node SYN. An NMOS mirror copies the weight current IW, and two switches steer its output
-to SYN during the spike and to DUMP between spikes. DUMP is held at VREF, the level at which the
-integrator holds SYN, so the mirror's output sees one level whichever way it is steered. With
-T_SPK = 4 us and IW from 5 nA to 500 nA, the packet runs from 20 fC to 2 pC.
+summing node SYN, when the spike finds the mirror settled. An NMOS mirror copies the weight current
+IW, and two switches steer its output to SYN during the spike and to DUMP between spikes. DUMP is
+held at VREF, the level at which the integrator holds SYN, so the mirror's output sees one level
+whichever way it is steered. With T_SPK = 4 us and IW from 5 nA to 500 nA, the packet runs from
+20 fC to 2 pC.
+
+Each spike's edges draw the switch gates' charge out of IW, and at 5 nA the mirror's gate takes
+355 to 589 us to settle, so in a train of closer spikes the packets at the lowest weights fall
+short of IW x T_SPK.
 
 `signoff run signoff/synapse.toml` signs the extracted layout off: both DRC decks clean, LVS
 matched, every synapse row of the specification held at the neuron's 18 corners and over
